@@ -1,0 +1,47 @@
+# culvert_outbuf build, simulation and sign-off
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export TMPDIR ?= /tmp
+
+.PHONY: build encoder pattern sim test pytest signoff sizing clean
+
+build: encoder pattern
+
+encoder: build/encoder/slew_encoder.sp
+
+build/encoder/slew_encoder.sp: rtl/slew_encoder.sv rtl/synth_encoder.tcl tools/spice_netlist.py
+	mkdir -p build/encoder
+	yosys -q -c rtl/synth_encoder.tcl
+	$(PYTHON) tools/spice_netlist.py build/encoder/slew_encoder.v build/encoder/slew_encoder.sp
+
+pattern: benches/link_pattern.inc
+
+benches/link_pattern.inc: benches/link_pattern.py
+	$(PYTHON) benches/link_pattern.py
+
+# main job: the link bench at typical, both ranges
+sim: build
+	signoff sim signoff/culvert_outbuf.toml link --corner tt --at vddio_nom=1.8,3.3
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+test: pytest signoff
+
+sizing:
+	for script in sizing/driver.py sizing/skew_devices.py sizing/comparator.py sizing/divider.py \
+	              sizing/level_shifter.py sizing/vddio_detectors.py; do \
+	    [ -f $$script ] && $(PYTHON) $$script || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,174 @@
+detector bench: divider, P and N corner detectors and VDDIO detectors over 12 CLK cycles
+.param clk_duty=0.5
+.param tper=20e-9
+.param thigh={clk_duty*tper}
+
+* supplies from 0 V
+Vdd vdd 0 pwl(0 0 20n {vdd})
+Vio vddio 0 pwl(0 0 20n {vddio_nom*vddio_scale})
+Vrefs vrefs 0 pwl(0 0 20n 1.2)
+Rref vrefs vref 500
+
+* logic inputs through real cells; CLK rises at 40 ns + k * 20 ns, RAMP follows each falling edge by 0.3 ns
+Vclk clks 0 pwl(0 0 40n 0 40.1n {vdd} {40n+thigh} {vdd} {40.1n+thigh} 0 60n 0 60.1n {vdd} {60n+thigh} {vdd} {60.1n+thigh} 0
++ 80n 0 80.1n {vdd} {80n+thigh} {vdd} {80.1n+thigh} 0 100n 0 100.1n {vdd} {100n+thigh} {vdd} {100.1n+thigh} 0
++ 120n 0 120.1n {vdd} {120n+thigh} {vdd} {120.1n+thigh} 0 140n 0 140.1n {vdd} {140n+thigh} {vdd} {140.1n+thigh} 0
++ 160n 0 160.1n {vdd} {160n+thigh} {vdd} {160.1n+thigh} 0 180n 0 180.1n {vdd} {180n+thigh} {vdd} {180.1n+thigh} 0
++ 200n 0 200.1n {vdd} {200n+thigh} {vdd} {200.1n+thigh} 0 220n 0 220.1n {vdd} {220n+thigh} {vdd} {220.1n+thigh} 0
++ 240n 0 240.1n {vdd} {240n+thigh} {vdd} {240.1n+thigh} 0 260n 0 260.1n {vdd} {260n+thigh} {vdd} {260.1n+thigh} 0
++ 280n 0 280.1n {vdd} {280n+thigh} {vdd} {280.1n+thigh} 0)
+Vramp ramps 0 pwl(0 0 {40.3n+thigh} 0 {40.4n+thigh} {vdd} {60.3n+thigh} {vdd} {60.4n+thigh} 0
++ {80.3n+thigh} 0 {80.4n+thigh} {vdd} {100.3n+thigh} {vdd} {100.4n+thigh} 0
++ {120.3n+thigh} 0 {120.4n+thigh} {vdd} {140.3n+thigh} {vdd} {140.4n+thigh} 0
++ {160.3n+thigh} 0 {160.4n+thigh} {vdd} {180.3n+thigh} {vdd} {180.4n+thigh} 0
++ {200.3n+thigh} 0 {200.4n+thigh} {vdd} {220.3n+thigh} {vdd} {220.4n+thigh} 0
++ {240.3n+thigh} 0 {240.4n+thigh} {vdd} {260.3n+thigh} {vdd} {260.4n+thigh} 0)
+Voe oes 0 pwl(0 0 25n 0 25.1n {vdd})
+Xbclk clks 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+Xbramp ramps 0 0 vdd vdd ramp sky130_fd_sc_hd__buf_2
+Xboe oes 0 0 vdd vdd oe sky130_fd_sc_hd__buf_2
+
+* detectors
+Xdiv vref oe tph0 tph1 tpl0 tpl1 tnh0 tnh1 tnl0 tnl1 tvh0 tvh1 tvl0 tvl1 0 threshold_divider
+Xp clk ramp oe vref tph0 tph1 tpl0 tpl1 p_fast p_slow vdd 0 p_corner_detector
+Xn clk ramp oe vref tnh0 tnh1 tnl0 tnl1 n_fast n_slow vdd 0 n_corner_detector
+Xrange clk ramp oe vref range_3v3 vdd vddio 0 vddio_range_detector
+Xvlevel clk ramp oe range_3v3 tvh0 tvh1 tvl0 tvl1 v_high v_low vdd vddio 0 vddio_level_detector
+
+
+.control
+tran 20p 288n 0 50p
+
+* decisions at 80, 120 ... 280 ns; the flags are read before the CLK falling edge that the encoder uses
+meas tran vdd_read find v(vdd) at=287n
+meas tran pf find v(p_fast) at=287n
+meas tran ps find v(p_slow) at=287n
+meas tran nf find v(n_fast) at=287n
+meas tran ns find v(n_slow) at=287n
+meas tran vh find v(v_high) at=287n
+meas tran vl find v(v_low) at=287n
+meas tran p_ramp find v(xp.pramp) at=280n
+meas tran n_ramp find v(xn.nramp) at=280n
+meas tran v_tap_last find v(xvlevel.tap) at=280n
+meas tran v_tap_first find v(xvlevel.tap) at=80n
+meas tran vph_hi find v(tph0) at=280n
+meas tran vph_lo find v(tph1) at=280n
+meas tran vpl_hi find v(tpl0) at=280n
+meas tran vpl_lo find v(tpl1) at=280n
+meas tran vnh_hi find v(tnh0) at=280n
+meas tran vnh_lo find v(tnh1) at=280n
+meas tran vnl_hi find v(tnl0) at=280n
+meas tran vnl_lo find v(tnl1) at=280n
+meas tran vvh_hi find v(tvh0) at=280n
+meas tran vvh_lo find v(tvh1) at=280n
+meas tran vvl_hi find v(tvl0) at=280n
+meas tran vvl_lo find v(tvl1) at=280n
+meas tran vref_d1 find v(vref) at=80n
+meas tran vref_d2 find v(vref) at=120n
+meas tran vref_d3 find v(vref) at=160n
+meas tran vref_d4 find v(vref) at=200n
+meas tran vref_d5 find v(vref) at=240n
+meas tran vref_d6 find v(vref) at=280n
+meas tran vph_d1 find v(tph0) at=80n
+meas tran vph_d2 find v(tph0) at=120n
+meas tran vph_d3 find v(tph0) at=160n
+meas tran vph_d4 find v(tph0) at=200n
+meas tran vph_d5 find v(tph0) at=240n
+meas tran vph_d6 find v(tph0) at=280n
+meas tran iref_avg avg i(vrefs) from=40n to=280n
+
+* flags and codes
+let half = vdd_read / 2
+let p_fast_flag = pf gt half
+let p_slow_flag = ps gt half
+let n_fast_flag = nf gt half
+let n_slow_flag = ns gt half
+let v_high_flag = vh gt half
+let v_low_flag = vl gt half
+let code_p = 3 * (p_fast_flag * p_slow_flag) + (1 - p_fast_flag * p_slow_flag) * (1 - p_fast_flag + p_slow_flag)
+let code_n = 3 * (n_fast_flag * n_slow_flag) + (1 - n_fast_flag * n_slow_flag) * (1 - n_fast_flag + n_slow_flag)
+let code_v = 3 * (v_high_flag * v_low_flag) + (1 - v_high_flag * v_low_flag) * (1 - v_high_flag + v_low_flag)
+let code_max = code_p
+if code_n gt code_max
+  let code_max = code_n
+end
+if code_v gt code_max
+  let code_max = code_v
+end
+let floor_p = code_p * (code_p lt 3)
+let floor_n = code_n * (code_n lt 3)
+let floor_v = code_v * (code_v lt 3)
+let code_min = floor_p
+if floor_n lt code_min
+  let code_min = floor_n
+end
+if floor_v lt code_min
+  let code_min = floor_v
+end
+let typical_count = (code_p eq 1) + (code_n eq 1) + (code_v eq 1)
+let pn_distinct = (code_p ne code_n) * (code_p lt 3) * (code_n lt 3)
+echo "code_p = $&code_p"
+echo "code_n = $&code_n"
+echo "code_v = $&code_v"
+echo "code_max = $&code_max"
+echo "code_min = $&code_min"
+echo "typical_count = $&typical_count"
+echo "pn_distinct = $&pn_distinct"
+
+* margins at the last decision, against the centre of each hysteresis pair
+let vph = (vph_hi + vph_lo) / 2
+let vpl = (vpl_hi + vpl_lo) / 2
+let vnh = (vnh_hi + vnh_lo) / 2
+let vnl = (vnl_hi + vnl_lo) / 2
+let vvh = (vvh_hi + vvh_lo) / 2
+let vvl = (vvl_hi + vvl_lo) / 2
+let margin_p_high_mv = abs(p_ramp - vph) * 1000
+let margin_p_low_mv = abs(p_ramp - vpl) * 1000
+let margin_n_high_mv = abs(n_ramp - vnh) * 1000
+let margin_n_low_mv = abs(n_ramp - vnl) * 1000
+let margin_v_high_mv = abs(v_tap_last - vvh) * 1000
+let margin_v_low_mv = abs(v_tap_last - vvl) * 1000
+let p_above_high = p_ramp gt vph
+let p_above_low = p_ramp gt vpl
+let n_above_high = n_ramp gt vnh
+let n_above_low = n_ramp gt vnl
+let v_above_high = v_tap_last gt vvh
+let v_above_low = v_tap_last gt vvl
+let p_ramp_mv = p_ramp * 1000
+let n_ramp_mv = n_ramp * 1000
+let v_tap_mv = v_tap_last * 1000
+echo "margin_p_high_mv = $&margin_p_high_mv"
+echo "margin_p_low_mv = $&margin_p_low_mv"
+echo "margin_n_high_mv = $&margin_n_high_mv"
+echo "margin_n_low_mv = $&margin_n_low_mv"
+echo "margin_v_high_mv = $&margin_v_high_mv"
+echo "margin_v_low_mv = $&margin_v_low_mv"
+echo "p_above_high = $&p_above_high"
+echo "p_above_low = $&p_above_low"
+echo "n_above_high = $&n_above_high"
+echo "n_above_low = $&n_above_low"
+echo "v_above_high = $&v_above_high"
+echo "v_above_low = $&v_above_low"
+echo "p_ramp_mv = $&p_ramp_mv"
+echo "n_ramp_mv = $&n_ramp_mv"
+echo "v_tap_mv = $&v_tap_mv"
+
+* V tap settling, VREF and VPH at each decision, VREF current
+let v_tap_error_pct = abs(v_tap_first - v_tap_last) / v_tap_last * 100
+echo "v_tap_error_pct = $&v_tap_error_pct"
+echo "vref_d1 = $&vref_d1"
+echo "vref_d2 = $&vref_d2"
+echo "vref_d3 = $&vref_d3"
+echo "vref_d4 = $&vref_d4"
+echo "vref_d5 = $&vref_d5"
+echo "vref_d6 = $&vref_d6"
+echo "vph_d1 = $&vph_d1"
+echo "vph_d2 = $&vph_d2"
+echo "vph_d3 = $&vph_d3"
+echo "vph_d4 = $&vph_d4"
+echo "vph_d5 = $&vph_d5"
+echo "vph_d6 = $&vph_d6"
+let vref_current_ua = abs(iref_avg) * 1e6
+echo "vref_current_ua = $&vref_current_ua"
+.endc
+.end

@@ -1,0 +1,67 @@
+culvert_outbuf ground bounce: one buffer and three more output stages on its codes
+.include benches/package.sp
+.include spice/output_stage.sp
+.include spice/culvert_outbuf.sp
+
+* four buffers on one VSSIO pin and one VDDIO pin
+Vvdd vdd_board 0 pwl(0 0 20n {vdd})
+Vvio vio_board 0 pwl(0 0 20n {vddio_nom*vddio_scale})
+XPINVDD vdd vdd_board package_supply
+XPINVIO vddio vio_board package_supply
+XPINVSS vss 0 package_supply
+Vref vref_src 0 pwl(0 0 20n 1.2)
+Rref vref_src vref 500
+
+* stimulus on a supply of its own; all four take the same data
+Vlogic logic 0 pwl(0 0 20n {vdd})
+Vclk clk_src 0 pulse(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)
+Vreset reset_src 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
+Voe oe_src 0 pwl(0 0 25n 0 25.1n {vdd})
+Vdout dout_src 0 pwl(0 0 300n 0 300.1n {vdd} 305n {vdd} 305.1n 0 310n 0 310.1n {vdd}
++ 315n {vdd} 315.1n 0 320n 0 320.1n {vdd} 325n {vdd} 325.1n 0 330n 0 330.1n {vdd} 335n {vdd} 335.1n 0)
+XBCLK clk_src 0 0 logic logic clk sky130_fd_sc_hd__buf_2
+XBRST reset_src 0 0 logic logic reset sky130_fd_sc_hd__buf_2
+XBOE oe_src 0 0 logic logic oe sky130_fd_sc_hd__buf_2
+XBEN 0 0 0 logic logic en sky130_fd_sc_hd__buf_2
+XBD0 dout_src 0 0 logic logic dout sky130_fd_sc_hd__buf_4
+
+XDUT dout oe clk en reset vref pad0 pstat0 pstat1 pstat2 nstat0 nstat1 nstat2
++ vstat0 vstat1 vstat2 range_1v8 vdd vddio vss culvert_outbuf
+XOUT1 dout pstat0 pstat1 pstat2 nstat0 nstat1 nstat2 vstat0 vstat1 vstat2 range_1v8 pad1 pg1 vdd vddio vss output_stage
+XOUT2 dout pstat0 pstat1 pstat2 nstat0 nstat1 nstat2 vstat0 vstat1 vstat2 range_1v8 pad2 pg2 vdd vddio vss output_stage
+XOUT3 dout pstat0 pstat1 pstat2 nstat0 nstat1 nstat2 vstat0 vstat1 vstat2 range_1v8 pad3 pg3 vdd vddio vss output_stage
+
+XPIN0 pad0 load0 0 package_signal
+XPIN1 pad1 load1 0 package_signal
+XPIN2 pad2 load2 0 package_signal
+XPIN3 pad3 load3 0 package_signal
+Cload0 load0 0 5p
+Cload1 load1 0 5p
+Cload2 load2 0 5p
+Cload3 load3 0 5p
+
+.save v(vss) v(load0) v(load1) v(vio_board)
+.control
+tran 20p 345n
+meas tran vio avg v(vio_board) from=290n to=295n
+meas tran vss_max max v(vss) from=295n to=345n
+meas tran vss_min min v(vss) from=295n to=345n
+let bounce = 1000*vss_max
+if -1000*vss_min gt bounce
+  let bounce = -1000*vss_min
+end
+echo "bounce_mv = $&bounce"
+
+* one further stage, first rising and falling edge
+let v20 = 0.2*vio
+let v80 = 0.8*vio
+meas tran t20r when v(load1)=$&v20 rise=1 from=295n
+meas tran t80r when v(load1)=$&v80 rise=1 from=295n
+meas tran t80f when v(load1)=$&v80 fall=1 from=295n
+meas tran t20f when v(load1)=$&v20 fall=1 from=295n
+let further_rise = 0.6*vio/(t80r-t20r)/1e9
+let further_fall = 0.6*vio/(t20f-t80f)/1e9
+echo "further_rise_vns = $&further_rise"
+echo "further_fall_vns = $&further_fall"
+.endc
+.end

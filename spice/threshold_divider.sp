@@ -1,0 +1,42 @@
+* Threshold divider: res_high_po string from VREF with its taps for the six comparators
+.subckt threshold_divider VREF OE TPH0 TPH1 TPL0 TPL1 TNH0 TNH1 TNL0 TNL1 TVH0 TVH1 TVL0 TVL1 VSS
+
+* VREF decoupling
+XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+
+* enable
+* The string is cut at its top rather than its foot, so every tap falls to 0 V while OE is low.
+* The gate drive comes from an inverter on VREF because the block has no VDD.
+XMOBP OEB OE VREF VREF sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+XMOBN OEB OE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1
+XMTOP TOP OEB VREF VREF sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=3.87 ps=3.87
+
+* string
+XR0 TOP TVH0 VSS sky130_fd_pr__res_high_po w=1 l=51.8
+XR1 TVH0 TVH1 VSS sky130_fd_pr__res_high_po w=1 l=1.66
+XR2 TVH1 TVL0 VSS sky130_fd_pr__res_high_po w=1 l=14.39
+XR3 TVL0 TVL1 VSS sky130_fd_pr__res_high_po w=1 l=1.66
+XR4 TVL1 TPH0 VSS sky130_fd_pr__res_high_po w=1 l=0.95
+XR5 TPH0 TNH0 VSS sky130_fd_pr__res_high_po w=1 l=1.42
+XR6 TNH0 TPH1 VSS sky130_fd_pr__res_high_po w=1 l=1.42
+XR7 TPH1 TNH1 VSS sky130_fd_pr__res_high_po w=1 l=1.42
+XR8 TNH1 TPL0 VSS sky130_fd_pr__res_high_po w=1 l=29.23
+XR9 TPL0 TNL0 VSS sky130_fd_pr__res_high_po w=1 l=0.95
+XR10 TNL0 TPL1 VSS sky130_fd_pr__res_high_po w=1 l=0.95
+XR11 TPL1 TNL1 VSS sky130_fd_pr__res_high_po w=1 l=0.95
+XR12 TNL1 VSS VSS sky130_fd_pr__res_high_po w=1 l=153.66
+
+* wire load estimate
+CwP TPH0 VSS 30f
+CwQ TPH1 VSS 30f
+CwR TPL0 VSS 30f
+CwS TPL1 VSS 30f
+CwT TNH0 VSS 30f
+CwU TNH1 VSS 30f
+CwV TNL0 VSS 30f
+CwW TNL1 VSS 30f
+CwX TVH0 VSS 30f
+CwY TVH1 VSS 30f
+CwZ TVL0 VSS 30f
+CwA TVL1 VSS 30f
+.ends

@@ -1,0 +1,323 @@
+// Self-checking testbench of slew_encoder against a reference model
+`timescale 1ns / 1ps
+
+module tb_slew_encoder;
+
+  localparam real PERIOD = 20.0;
+  localparam real SETTLE = 4.0;
+
+  logic clk = 1'b0;
+  logic reset, en, oe, pgood, range_3v3;
+  logic p_fast, p_slow, n_fast, n_slow, v_high, v_low;
+  logic ramp, range_1v8;
+  logic [2:0] pstat, nstat, vstat;
+
+  int failures = 0;
+  int reset_unknowns = 0;
+  int checks = 0;
+
+`ifdef GATES
+  slew_encoder dut (
+    .clk, .reset, .en, .oe, .pgood, .range_3v3,
+    .p_fast, .p_slow, .n_fast, .n_slow, .v_high, .v_low,
+    .ramp, .range_1v8,
+    .\pstat[0] (pstat[0]), .\pstat[1] (pstat[1]), .\pstat[2] (pstat[2]),
+    .\nstat[0] (nstat[0]), .\nstat[1] (nstat[1]), .\nstat[2] (nstat[2]),
+    .\vstat[0] (vstat[0]), .\vstat[1] (vstat[1]), .\vstat[2] (vstat[2])
+  );
+`else
+  slew_encoder dut (.*);
+`endif
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // Reference model
+  // Codes are 0 (fast), 1 (typical) and 2 (slow). A run counts successive readings
+  // on one side of the code.
+  int  model_code [3];
+  int  model_run [3];
+  int  model_side [3];
+  bit  model_ramp;
+  bit  model_low_once;
+  bit  model_range_1v8;
+
+  function automatic int reading(logic fast, logic slow);
+    if (fast && !slow) return 0;
+    if (slow && !fast) return 2;
+    return 1;
+  endfunction
+
+  function automatic bit model_active();
+    return oe === 1'b1 && pgood === 1'b1;
+  endfunction
+
+  task automatic model_clear_codes();
+    for (int g = 0; g < 3; g++) begin
+      model_code[g] = 1;
+      model_run[g]  = 0;
+      model_side[g] = 0;
+    end
+  endtask
+
+  always @(reset or oe or pgood) begin
+    if (reset !== 1'b0 || !model_active()) model_clear_codes();
+    if (!model_active()) begin
+      model_ramp      = 1'b0;
+      model_low_once  = 1'b0;
+      model_range_1v8 = 1'b0;
+    end
+  end
+
+  int reading_now [3];
+  int side;
+
+  always @(negedge clk) begin
+    if (model_active()) begin
+      reading_now = '{reading(p_fast, p_slow), reading(n_fast, n_slow), reading(v_high, v_low)};
+      if (!model_ramp && reset === 1'b0) begin
+        for (int g = 0; g < 3; g++) begin
+          if (reading_now[g] == model_code[g]) begin
+            model_run[g] = 0;
+          end else begin
+            side = reading_now[g] > model_code[g] ? 1 : -1;
+            if (model_run[g] > 0 && side == model_side[g]) model_run[g]++;
+            else model_run[g] = 1;
+            model_side[g] = side;
+            if (model_run[g] == 4) begin
+              model_code[g] += side;
+              model_run[g] = 0;
+            end
+          end
+        end
+      end
+      model_range_1v8 = !range_3v3 && model_low_once;
+      model_low_once  = !range_3v3;
+      model_ramp      = !model_ramp;
+    end
+  end
+
+  function automatic logic [2:0] expected_stat(int group);
+    if (!model_active()) return 3'b000;
+    if (en === 1'b1) return 3'b111;
+    if (reset === 1'b1) return 3'b011;
+    case (model_code[group])
+      0: return 3'b001;
+      1: return 3'b011;
+      default: return 3'b111;
+    endcase
+  endfunction
+
+  // Checks
+  task automatic check(string what);
+    logic [10:0] got, want;
+    got  = {ramp, range_1v8, pstat, nstat, vstat};
+    want = {model_ramp, model_range_1v8, expected_stat(0), expected_stat(1), expected_stat(2)};
+    checks++;
+    if (got !== want) begin
+      failures++;
+      if (failures <= 20)
+        $display("%t %s: got ramp %b range_1v8 %b stat %b %b %b, expected %b %b %b %b %b",
+                 $realtime, what, got[10], got[9], got[8:6], got[5:3], got[2:0],
+                 want[10], want[9], want[8:6], want[5:3], want[2:0]);
+    end
+  endtask
+
+  task automatic expect_code(int group, int code, string what);
+    if (model_code[group] != code) begin
+      failures++;
+      $display("%t %s: model code %0d in group %0d, expected %0d",
+               $realtime, what, model_code[group], group, code);
+    end
+  endtask
+
+  // Every falling edge is checked once the outputs have settled
+  bit checking = 1'b0;
+  int seed = 17;
+  int reading_p = 1;
+  int reading_n = 1;
+  int reading_v = 1;
+  always @(negedge clk) if (checking) begin
+    #(SETTLE);
+    check("edge");
+  end
+
+  // Stimulus helpers
+  // Flags change after the rising edge, as the comparator latches do.
+  task automatic set_flags(int p, int n, int v);
+    @(posedge clk);
+    #2;
+    {p_fast, p_slow} = p == 0 ? 2'b10 : p == 2 ? 2'b01 : p == 3 ? 2'b11 : 2'b00;
+    {n_fast, n_slow} = n == 0 ? 2'b10 : n == 2 ? 2'b01 : n == 3 ? 2'b11 : 2'b00;
+    {v_high, v_low}  = v == 0 ? 2'b10 : v == 2 ? 2'b01 : v == 3 ? 2'b11 : 2'b00;
+  endtask
+
+  // One reading is held across one ramp cycle, from just after a sample edge
+  task automatic hold_reading(int p, int n, int v);
+    while (!(clk === 1'b0 && ramp === 1'b1)) begin
+      @(negedge clk);
+      #1;
+    end
+    set_flags(p, n, v);
+    repeat (2) @(negedge clk);
+    #1;
+  endtask
+
+  task automatic readings(int count, int p, int n, int v);
+    repeat (count) hold_reading(p, n, v);
+  endtask
+
+  // Asynchronous inputs change in the CLK-high half and are checked before the edge
+  `define ASYNC(signal, value) \
+    @(posedge clk); \
+    #3; \
+    signal = value; \
+    #(SETTLE); \
+    check(`"signal`");
+
+  task automatic cycles(int count);
+    repeat (count) @(negedge clk);
+    #1;
+  endtask
+
+  // Reset test
+  // Power comes up with RESET asserted and power-good low, as the detector holds it
+  // while VDD ramps. Every output bit is then checked for x and z after RESET falls.
+  task automatic reset_test();
+    reset = 1'b1; en = 1'b0; oe = 1'b1; pgood = 1'b0; range_3v3 = 1'b1;
+    {p_fast, p_slow, n_fast, n_slow, v_high, v_low} = 6'b0;
+    #(3 * PERIOD + 3);
+    pgood = 1'b1;
+    #(3 * PERIOD);
+    reset = 1'b0;
+    for (int i = 0; i < 24; i++) begin
+      logic [10:0] outputs;
+      #(PERIOD / 2);
+      outputs = {ramp, range_1v8, pstat, nstat, vstat};
+      for (int b = 0; b < 11; b++)
+        if ($isunknown(outputs[b])) reset_unknowns++;
+    end
+  endtask
+
+  initial begin
+    reset_test();
+    checking = 1'b1;
+    check("after reset");
+
+    // Four agreeing readings step one code, one step at a time
+    readings(3, 2, 0, 1);
+    expect_code(0, 1, "three readings");
+    readings(1, 2, 0, 1);
+    expect_code(0, 2, "fourth reading");
+    expect_code(1, 0, "fourth reading");
+    readings(4, 0, 2, 1);
+    expect_code(0, 1, "one step back");
+    readings(4, 0, 2, 1);
+    expect_code(0, 0, "second step");
+    expect_code(1, 2, "across the range");
+
+    // Interrupted runs
+    readings(3, 2, 1, 0);
+    readings(1, 0, 1, 0);
+    readings(3, 2, 1, 0);
+    expect_code(0, 0, "equal reading clears");
+    readings(1, 2, 1, 0);
+    expect_code(0, 1, "fresh run of four");
+    readings(3, 0, 1, 2);
+    readings(1, 2, 1, 2);
+    readings(3, 0, 1, 2);
+    expect_code(0, 1, "far side restarts");
+    readings(1, 0, 1, 2);
+    expect_code(0, 0, "four after the turn");
+
+    // Invalid readings count as typical
+    readings(4, 3, 3, 3);
+    expect_code(0, 1, "invalid P");
+    expect_code(1, 1, "invalid N");
+    expect_code(2, 1, "invalid V");
+
+    // Overrides
+    readings(4, 2, 2, 2);
+    `ASYNC(en, 1'b1)
+    `ASYNC(reset, 1'b1)
+    cycles(3);
+    `ASYNC(en, 1'b0)
+    cycles(2);
+    `ASYNC(reset, 1'b0)
+    `ASYNC(oe, 1'b0)
+    cycles(2);
+    `ASYNC(oe, 1'b1)
+    `ASYNC(pgood, 1'b0)
+    `ASYNC(en, 1'b1)
+    cycles(2);
+    `ASYNC(en, 1'b0)
+    `ASYNC(pgood, 1'b1)
+
+    // Range qualification
+    `ASYNC(range_3v3, 1'b0)
+    cycles(1);
+    `ASYNC(range_3v3, 1'b1)
+    `ASYNC(range_3v3, 1'b0)
+    cycles(3);
+    if (range_1v8 !== 1'b1) begin
+      failures++;
+      $display("%t range_1v8 not set after two low samples", $realtime);
+    end
+    `ASYNC(range_3v3, 1'b1)
+    `ASYNC(range_3v3, 1'b0)
+    cycles(3);
+    `ASYNC(oe, 1'b0)
+    `ASYNC(oe, 1'b1)
+    cycles(1);
+    `ASYNC(pgood, 1'b0)
+    `ASYNC(pgood, 1'b1)
+    cycles(3);
+
+    // An extreme code starts again from typical when OE rises
+    readings(8, 0, 2, 0);
+    expect_code(0, 0, "extreme before OE");
+    `ASYNC(oe, 1'b0)
+    cycles(3);
+    `ASYNC(oe, 1'b1)
+    if ({pstat, nstat, vstat} !== 9'b011_011_011) begin
+      failures++;
+      $display("%t codes not typical when OE rises: %b %b %b", $realtime, pstat, nstat, vstat);
+    end
+    cycles(12);
+    if ($isunknown({pstat, nstat, vstat})) begin
+      failures++;
+      $display("%t codes not valid 12 cycles after OE", $realtime);
+    end
+
+    // Random traffic with a fixed seed
+    begin
+      void'($urandom(seed));
+      for (int i = 0; i < 3000; i++) begin
+        @(posedge clk);
+        #2;
+        if ($urandom_range(0, 5) == 0) reading_p = $urandom_range(0, 3);
+        if ($urandom_range(0, 5) == 0) reading_n = $urandom_range(0, 3);
+        if ($urandom_range(0, 5) == 0) reading_v = $urandom_range(0, 3);
+        {p_fast, p_slow} = reading_p == 0 ? 2'b10 : reading_p == 2 ? 2'b01 : reading_p == 3 ? 2'b11 : 2'b00;
+        {n_fast, n_slow} = reading_n == 0 ? 2'b10 : reading_n == 2 ? 2'b01 : reading_n == 3 ? 2'b11 : 2'b00;
+        {v_high, v_low}  = reading_v == 0 ? 2'b10 : reading_v == 2 ? 2'b01 : reading_v == 3 ? 2'b11 : 2'b00;
+        #1;
+        if ($urandom_range(0, 15) == 0) range_3v3 = ~range_3v3;
+        if ($urandom_range(0, 40) == 0) en = ~en;
+        if ($urandom_range(0, 80) == 0) reset = ~reset;
+        if ($urandom_range(0, 100) == 0) oe = ~oe;
+        if ($urandom_range(0, 150) == 0) pgood = ~pgood;
+        if (reset && $urandom_range(0, 3) == 0) reset = 1'b0;
+        if (!oe && $urandom_range(0, 3) == 0) oe = 1'b1;
+        if (!pgood && $urandom_range(0, 3) == 0) pgood = 1'b1;
+        #(SETTLE);
+        check("random");
+      end
+    end
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $display("reset_unknowns = %0d", reset_unknowns);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,160 @@
+"""Measurements on the link bench's load waveform: bit errors, eye height and 20-80% slew."""
+import numpy as np
+
+REQUIRED = ("time", "v(load)", "v(dout)", "v(vio_board)")
+STATUS = ("v(pstat0)", "v(pstat1)", "v(pstat2)", "v(nstat0)", "v(nstat1)", "v(nstat2)",
+          "v(vstat0)", "v(vstat1)", "v(vstat2)", "v(range_1v8)")
+
+
+class WaveError(ValueError):
+    pass
+
+
+def read_wave(path, required=REQUIRED):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error}") from error
+    if not names or names[0] != "time":
+        raise WaveError(f"{path}: no header of vector names")
+    missing = [name for name in required if name not in names]
+    if missing:
+        raise WaveError(f"{path}: missing columns {missing}")
+    if len(rows) < 10:
+        raise WaveError(f"{path}: only {len(rows)} rows")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise WaveError(f"{path}: unparsed row ({error})") from error
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise WaveError(f"{path}: rows do not match the {len(names)} columns")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise WaveError(f"{path}: non-finite values or time running backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def crossings(time, value, level):
+    """Times where value crosses level, with +1 for rising and -1 for falling."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return times, np.where(above[index + 1], 1, -1)
+
+
+def edges(time, value, swing):
+    """Every full 20-80% edge as (direction, slew in V/ns).
+
+    A rising edge is a rising 20% crossing followed by a rising 80% crossing
+    with no crossing back in between; a falling edge the other way round.
+    """
+    low, high = 0.2 * swing, 0.8 * swing
+    events = []
+    for level, name in ((low, "low"), (high, "high")):
+        times, directions = crossings(time, value, level)
+        events += [(t, name, d) for t, d in zip(times, directions)]
+    events.sort()
+    found = []
+    for (t_a, name_a, dir_a), (t_b, name_b, dir_b) in zip(events, events[1:]):
+        if dir_a != dir_b or name_a == name_b or t_b <= t_a:
+            continue
+        if dir_a > 0 and name_a == "low":
+            found.append(("rise", 0.6 * swing / ((t_b - t_a) * 1e9)))
+        elif dir_a < 0 and name_a == "high":
+            found.append(("fall", 0.6 * swing / ((t_b - t_a) * 1e9)))
+    return found
+
+
+def sample(time, value, at):
+    return np.interp(at, time, value)
+
+
+def link_figures(wave, bits, start_ns, bit_ns):
+    """Figures of one link run against the bits that were sent."""
+    time = wave["time"]
+    load = wave["v(load)"]
+    bits = np.asarray(bits, dtype=int)
+    unit = bit_ns * 1e-9
+    start = start_ns * 1e-9
+    stop = start + len(bits) * unit
+    window = (time >= start) & (time <= stop + unit)
+    if window.sum() < 10:
+        raise WaveError("the run ends before the data pattern")
+    swing = float(np.median(wave["v(vio_board)"][window]))
+    if swing <= 0:
+        raise WaveError("VDDIO is not up during the data pattern")
+
+    # bits as sent, read back from DOUT
+    dout = wave["v(dout)"]
+    sent = sample(time, dout, start + (np.arange(len(bits)) + 0.5) * unit) > 0.5 * dout.max()
+    if not np.array_equal(sent.astype(int), bits):
+        raise WaveError("DOUT does not carry the expected pattern")
+
+    # delay from DOUT to the load, median over the edges
+    dout_times, dout_dirs = crossings(time[window], dout[window], 0.5 * dout.max())
+    load_times, load_dirs = crossings(time[window], load[window], 0.5 * swing)
+    delays = []
+    for t, d in zip(dout_times, dout_dirs):
+        later = load_times[(load_times > t) & (load_dirs == d)]
+        if later.size and later[0] - t < 2 * unit:
+            delays.append(later[0] - t)
+    delay = float(np.median(delays)) if delays else 0.0
+
+    # eye and errors at the best phase
+    best = None
+    for phase in np.linspace(0.1, 0.9, 41):
+        at = start + delay + (np.arange(len(bits)) + phase) * unit
+        level = sample(time, load, at)
+        ones, zeros = level[bits == 1], level[bits == 0]
+        height = (ones.min() if ones.size else swing) - (zeros.max() if zeros.size else 0.0)
+        errors = int(np.sum((level > 0.5 * swing) != (bits == 1)))
+        if best is None or (errors, -height) < (best[0], -best[1]):
+            best = (errors, height)
+    errors, height = best
+
+    found = edges(time[window], load[window], swing)
+    rise = [slew for kind, slew in found if kind == "rise"]
+    fall = [slew for kind, slew in found if kind == "fall"]
+    figures = {
+        "bit_errors": errors,
+        "eye_height_pct": max(0.0, 100.0 * height / swing),
+        "delay_ns": delay * 1e9,
+        "edges": len(found),
+    }
+    if rise and fall:
+        figures.update({
+            "slew_min_vns": min(rise + fall),
+            "slew_max_vns": max(rise + fall),
+            "slew_rise_min_vns": min(rise),
+            "slew_rise_max_vns": max(rise),
+            "slew_fall_min_vns": min(fall),
+            "slew_fall_max_vns": max(fall),
+        })
+    return figures
+
+
+def status_figures(wave, reset_level, start_ns):
+    """Codes at the end of the run and how often they changed after RESET fell."""
+    time = wave["time"]
+    words = np.zeros(time.size, dtype=int)
+    for bit, name in enumerate(STATUS):
+        words |= (wave[name] > 0.5 * reset_level).astype(int) << bit
+    reset = wave["v(reset)"]
+    falling = np.nonzero((reset[:-1] > 0.5 * reset_level) & (reset[1:] <= 0.5 * reset_level))[0]
+    if not falling.size:
+        raise WaveError("RESET never falls")
+    after = words[falling[-1] + 1:]
+    data = words[time >= start_ns * 1e-9]
+    last = int(words[-1])
+    return {
+        "pstat": last & 7,
+        "nstat": (last >> 3) & 7,
+        "vstat": (last >> 6) & 7,
+        "range_1v8": (last >> 9) & 1,
+        "code_changes_after_reset": int(np.count_nonzero(np.diff(after))),
+        "code_changes_in_data": int(np.count_nonzero(np.diff(data))),
+    }
