@@ -10,15 +10,15 @@ build: encoder pattern
 
 encoder: build/encoder/slew_encoder.sp
 
+# the committed spice/slew_encoder.sp must equal this build (signoff's rebuilt check)
 build/encoder/slew_encoder.sp: rtl/slew_encoder.sv rtl/synth_encoder.tcl tools/spice_netlist.py
-	mkdir -p build/encoder
-	yosys -q -c rtl/synth_encoder.tcl
-	$(PYTHON) tools/spice_netlist.py build/encoder/slew_encoder.v build/encoder/slew_encoder.sp
+	mkdir -p build
+	yosys -q -c rtl/synth_encoder.tcl > build/encoder.log 2>&1 || { cat build/encoder.log; exit 1; }
 
-pattern: benches/link_pattern.inc
+pattern: build/pattern/link_pattern.inc
 
-benches/link_pattern.inc: benches/link_pattern.py
-	$(PYTHON) benches/link_pattern.py
+build/pattern/link_pattern.inc: benches/link_pattern.py
+	$(PYTHON) benches/link_pattern.py $@
 
 # main job: the link bench at typical, both ranges
 sim: build
@@ -38,7 +38,7 @@ signoff: build
 test: pytest signoff
 
 sizing:
-	for script in sizing/driver.py sizing/skew_devices.py sizing/comparator.py sizing/divider.py \
+	for script in sizing/driver.py sizing/skew_devices.py sizing/divider.py \
 	              sizing/level_shifter.py sizing/vddio_detectors.py; do \
 	    [ -f $$script ] && $(PYTHON) $$script || exit 1; \
 	done

@@ -2,10 +2,14 @@ detector bench: divider, P and N corner detectors and VDDIO detectors over 12 CL
 .param clk_duty=0.5
 .param tper=20e-9
 .param thigh={clk_duty*tper}
+.param vddio_from=1
 
 * supplies from 0 V
 Vdd vdd 0 pwl(0 0 20n {vdd})
-Vio vddio 0 pwl(0 0 20n {vddio_nom*vddio_scale})
+* VDDIO can start off nominal (vddio_from) and reach it between the second and third decision,
+* so that a flag set early must clear again
+Vio vddio 0 pwl(0 0 20n {vddio_nom*vddio_scale*vddio_from} 130n {vddio_nom*vddio_scale*vddio_from}
++ 170n {vddio_nom*vddio_scale})
 Vrefs vrefs 0 pwl(0 0 20n 1.2)
 Rref vrefs vref 500
 

@@ -6,7 +6,9 @@
 * that turns off always acts one DD delay before the side that turns on.
 XNPU D DD EN_P VSS VSS VDD VDD PU_N sky130_fd_sc_hd__nand3_1
 XIEN EN_N VSS VSS VDD VDD EN_NB sky130_fd_sc_hd__inv_1
-XNPD D DD EN_NB VSS VSS VDD VDD PD sky130_fd_sc_hd__nor3_1
+* nor3_4: the three-PMOS pull-up of nor3_1 took 1 ns into the level shifter at ss, 1.62 V,
+* and left the fall 2 ns behind the rise
+XNPD D DD EN_NB VSS VSS VDD VDD PD sky130_fd_sc_hd__nor3_4
 
 * level shift
 XLSU PU_N PU_IO_N PU_IO VDD VDDIO VSS level_shifter

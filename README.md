@@ -1,0 +1,79 @@
+# culvert_outbuf
+
+culvert_outbuf is a single-bit SKY130 output buffer for the pixel-data bus of imaging chips. It drives a 5 pF board load through the package at 200 Mb/s from a 1.8 V or a 3.3 V VDDIO, and holds the 20-80% slew rate at the load between 0.8 and 1.6 V/ns at every corner. Instead of sizing the driver for the worst corner, we measure the devices on the die. A P-skew and an N-skew inverter each charge a MIM ramp for one clock period, clocked comparators read each ramp against two thresholds taken from VREF, and a PMOS diode string bins VDDIO within its range. The encoder turns the readings into thermometer codes that switch legs of a segmented g5v0d10v5 driver, so a slow or hot part gets more legs and a fast or cold one fewer.
+
+```
+ VREF ─ threshold_divider ─┬─ VPH,VPL ─ p_corner_detector ─ p_fast,p_slow ─┐
+  (10 pF MIM on die)       ├─ VNH,VNL ─ n_corner_detector ─ n_fast,n_slow ─┤
+                           └─ VVH,VVL ─ vddio_level_detector ─ v_high,v_low┤
+ CLK ──────────────────────────────── (all three detectors) ───────────────┤
+ OE, EN, RESET ─────────────────────────────────────────────── slew_encoder
+ DOUT ────────── predriver gating (VDD) ◄── PSTAT, NSTAT, VSTAT, RANGE_1V8
+                        │ level_shifter per leg
+ VDDIO ─ vddio_range_detector, vddio_power_good ─► final stage (VDDIO) ─ driver_leg x 65 ─ PAD
+        VDD domain (1.8 V core)        │      VDDIO domain (1.8 or 3.3 V)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| DOUT | in | VDD | Data to send |
+| OE | in | VDD | High drives PAD. Low sets PAD to high impedance, stops the detectors, cuts every bias path and loads the typical codes |
+| CLK | in | VDD | Detection clock, 50 MHz, 40 to 60% duty |
+| EN | in | VDD | Override, high turns every leg on |
+| RESET | in | VDD | Override, high forces the typical code and clears the code filter. EN wins over RESET |
+| VREF | in | analog | 1.2 V from the chip's buffered reference, at most 500 ohm source impedance |
+| PAD | out | VDDIO | To the package signal pin |
+| PSTAT[2:0], NSTAT[2:0], VSTAT[2:0] | out | VDD | Codes, for test and for further output stages |
+| RANGE_1V8 | out | VDD | Qualified 1.8 V range, for further output stages |
+| VDD, VDDIO, VSS | supply | | VSS is the die ground shared by the core and the IO |
+
+Core VDD is 1.62 to 1.98 V and VDDIO is 1.62 to 1.98 V or 2.97 to 3.63 V, each independent of the other, from -40 to 85 C. Codes are valid 12 CLK cycles after RESET falls or OE rises.
+
+A further output stage (spice/output_stage.sp) takes the nine code bits and RANGE_1V8 from a culvert_outbuf and needs no detector of its own.
+
+## Codes
+
+| Reading | Group bits [2:0] |
+|---|---|
+| EN high | 111 |
+| RESET high, EN low | 011 |
+| fast, or VDDIO high | 001 |
+| typical, or VDDIO nominal | 011 |
+| slow, or VDDIO low | 111 |
+| both flags set (invalid) | 011 |
+| OE low, or VDDIO power-good low | 000, at once |
+
+A reading comes every two CLK cycles. A code moves one step only after four successive readings agree, so VDDIO ripple cannot move it during data.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | One hand-written subcircuit per block. spice/slew_encoder.sp is generated from the RTL by `make build` |
+| rtl/ | slew_encoder.sv and the Yosys script that maps it to sky130_fd_sc_hd |
+| sizing/ | The ngspice sweeps (gm/ID, I-V and delay tables) that set the device sizes |
+| benches/ | ngspice decks (link, detector, idle, ground_bounce, power_up), the package fixture and the link pattern |
+| tools/ | The link waveform measurement and the gate-netlist writer |
+| tests/ | pytest tests of the measurement code and the encoder testbench |
+| signoff/ | The sign-off configuration, the locked specification limits and the pending list |
+| doc/ | The design review table and the design notes |
+
+## Running it
+
+The project needs the SKY130 PDK under $PDK_ROOT, ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the sign-off command. `signoff` judges every figure against the locked limits of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+
+The main job, the link bench at typical in both ranges (about 6 minutes):
+
+    make sim
+
+The tests that CI runs (build from source, pytest, then `signoff run` on each configuration and the pending list):
+
+    make test
+
+`.ci/run` installs what the tests need and calls `make test`. The sizing sweeps run with `make sizing` and write their tables under build/sizing/.
