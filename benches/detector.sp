@@ -81,43 +81,14 @@ meas tran vph_d5 find v(tph0) at=240n
 meas tran vph_d6 find v(tph0) at=280n
 meas tran iref_avg avg i(vrefs) from=40n to=280n
 
-* flags and codes
-let half = vdd_read / 2
-let p_fast_flag = pf gt half
-let p_slow_flag = ps gt half
-let n_fast_flag = nf gt half
-let n_slow_flag = ns gt half
-let v_high_flag = vh gt half
-let v_low_flag = vl gt half
-let code_p = 3 * (p_fast_flag * p_slow_flag) + (1 - p_fast_flag * p_slow_flag) * (1 - p_fast_flag + p_slow_flag)
-let code_n = 3 * (n_fast_flag * n_slow_flag) + (1 - n_fast_flag * n_slow_flag) * (1 - n_fast_flag + n_slow_flag)
-let code_v = 3 * (v_high_flag * v_low_flag) + (1 - v_high_flag * v_low_flag) * (1 - v_high_flag + v_low_flag)
-let code_max = code_p
-if code_n gt code_max
-  let code_max = code_n
-end
-if code_v gt code_max
-  let code_max = code_v
-end
-let floor_p = code_p * (code_p lt 3)
-let floor_n = code_n * (code_n lt 3)
-let floor_v = code_v * (code_v lt 3)
-let code_min = floor_p
-if floor_n lt code_min
-  let code_min = floor_n
-end
-if floor_v lt code_min
-  let code_min = floor_v
-end
-let typical_count = (code_p eq 1) + (code_n eq 1) + (code_v eq 1)
-let pn_distinct = (code_p ne code_n) * (code_p lt 3) * (code_n lt 3)
-echo "code_p = $&code_p"
-echo "code_n = $&code_n"
-echo "code_v = $&code_v"
-echo "code_max = $&code_max"
-echo "code_min = $&code_min"
-echo "typical_count = $&typical_count"
-echo "pn_distinct = $&pn_distinct"
+* flag levels for the post script, which turns them into codes
+echo "vdd = $&vdd_read" > detector_flags.txt
+echo "p_fast = $&pf" >> detector_flags.txt
+echo "p_slow = $&ps" >> detector_flags.txt
+echo "n_fast = $&nf" >> detector_flags.txt
+echo "n_slow = $&ns" >> detector_flags.txt
+echo "v_high = $&vh" >> detector_flags.txt
+echo "v_low = $&vl" >> detector_flags.txt
 
 * margins at the last decision, against the centre of each hysteresis pair
 let vph = (vph_hi + vph_lo) / 2

@@ -1,0 +1,23 @@
+"""Codes of the detector bench, from the flag levels that the deck wrote in $SIGNOFF_DIR."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import detcodes  # noqa: E402
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = detcodes.figures(detcodes.read_flags(folder / "detector_flags.txt"))
+    except detcodes.FlagError as error:
+        print(f"detector_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,103 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import detcodes  # noqa: E402
+
+HIGH = 1.8
+LOW = 2e-5
+
+
+def levels(**set_flags):
+    found = {"vdd": 1.8}
+    for name in detcodes.FLAGS:
+        found[name] = HIGH if set_flags.get(name) else LOW
+    return found
+
+
+def write(path, found):
+    path.write_text("".join(f"{name} = {value:g}\n" for name, value in found.items()))
+
+
+def test_all_typical():
+    result = detcodes.figures(levels())
+    assert (result["code_p"], result["code_n"], result["code_v"]) == (1, 1, 1)
+    assert result["typical_count"] == 3
+    assert result["code_max"] == 1 and result["code_min"] == 1
+    assert result["pn_distinct"] == 0
+
+
+def test_fast_and_slow_codes():
+    result = detcodes.figures(levels(p_fast=True, n_slow=True, v_low=True))
+    assert (result["code_p"], result["code_n"], result["code_v"]) == (0, 2, 2)
+    assert result["code_max"] == 2 and result["code_min"] == 0
+    assert result["pn_distinct"] == 1
+    assert result["typical_count"] == 0
+
+
+def test_slow_everywhere():
+    result = detcodes.figures(levels(p_slow=True, n_slow=True, v_low=True))
+    assert result["code_min"] == 2 and result["code_max"] == 2
+
+
+def test_flag_threshold_is_half_of_vdd():
+    found = levels()
+    found["vdd"] = 1.62
+    found["p_slow"] = 0.82
+    assert detcodes.figures(found)["code_p"] == 2
+    found["p_slow"] = 0.80
+    assert detcodes.figures(found)["code_p"] == 1
+
+
+@pytest.mark.parametrize("first, second", [("p", "n"), ("n", "p")])
+def test_invalid_reading_is_neither_slow_nor_distinct(first, second):
+    found = levels(**{f"{first}_fast": True, f"{first}_slow": True, f"{second}_slow": True, "v_low": True})
+    result = detcodes.figures(found)
+    assert result[f"code_{first}"] == 3
+    assert result[f"code_{second}"] == 2
+    assert result["code_max"] == 3
+    assert result["code_min"] == 0
+    assert result["pn_distinct"] == 0
+    assert result["typical_count"] == 0
+
+
+def test_invalid_v_reading_counts_in_max_and_min():
+    result = detcodes.figures(levels(p_slow=True, n_slow=True, v_high=True, v_low=True))
+    assert result["code_v"] == 3
+    assert result["code_max"] == 3 and result["code_min"] == 0
+
+
+def test_post_script_prints_codes(tmp_path):
+    write(tmp_path / "detector_flags.txt", levels(p_fast=True, n_slow=True))
+    run = subprocess.run([sys.executable, str(ROOT / "benches/detector_post.py")], capture_output=True, text=True,
+                         env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert run.returncode == 0, run.stderr
+    assert "code_p = 0" in run.stdout and "code_n = 2" in run.stdout and "pn_distinct = 1" in run.stdout
+
+
+def test_missing_file_fails(tmp_path):
+    run = subprocess.run([sys.executable, str(ROOT / "benches/detector_post.py")], capture_output=True, text=True,
+                         env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert run.returncode != 0
+    assert run.stdout == ""
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "detector_flags.txt"
+    write(path, levels())
+    path.write_text(path.read_text().replace("n_fast = ", "n_fast: "))
+    with pytest.raises(detcodes.FlagError):
+        detcodes.read_flags(path)
+
+
+def test_missing_flag_fails(tmp_path):
+    path = tmp_path / "detector_flags.txt"
+    found = levels()
+    del found["v_low"]
+    write(path, found)
+    with pytest.raises(detcodes.FlagError):
+        detcodes.read_flags(path)

@@ -1,0 +1,56 @@
+"""Detector codes from the six flag levels that the detector bench writes."""
+import re
+from pathlib import Path
+
+FLAGS = ("p_fast", "p_slow", "n_fast", "n_slow", "v_high", "v_low")
+INVALID = 3
+
+
+class FlagError(ValueError):
+    pass
+
+
+def read_flags(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlagError(f"{path}: missing")
+    levels = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*", line)
+        if not match:
+            raise FlagError(f"{path}: cannot read {line!r}")
+        levels[match.group(1)] = float(match.group(2))
+    missing = [name for name in ("vdd",) + FLAGS if name not in levels]
+    if missing:
+        raise FlagError(f"{path}: no {', '.join(missing)}")
+    if levels["vdd"] <= 0:
+        raise FlagError(f"{path}: VDD is {levels['vdd']}")
+    return levels
+
+
+def code(fast, slow):
+    """0 fast or high, 1 typical, 2 slow or low, 3 for both flags set."""
+    if fast and slow:
+        return INVALID
+    return 1 - int(fast) + int(slow)
+
+
+def figures(levels):
+    half = levels["vdd"] / 2
+    flag = {name: levels[name] > half for name in FLAGS}
+    codes = {
+        "code_p": code(flag["p_fast"], flag["p_slow"]),
+        "code_n": code(flag["n_fast"], flag["n_slow"]),
+        "code_v": code(flag["v_high"], flag["v_low"]),
+    }
+    values = list(codes.values())
+    # an invalid reading is neither slow nor distinct
+    result = dict(codes)
+    result["code_max"] = max(values)
+    result["code_min"] = min(0 if value == INVALID else value for value in values)
+    result["typical_count"] = sum(value == 1 for value in values)
+    valid = codes["code_p"] != INVALID and codes["code_n"] != INVALID
+    result["pn_distinct"] = int(valid and codes["code_p"] != codes["code_n"])
+    return result
