@@ -30,7 +30,7 @@ pytest: build
 signoff: build
 	@status=0; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	    signoff run -j $$(nproc) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

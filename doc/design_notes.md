@@ -10,6 +10,8 @@ Each entry is a failure met while building the first transistor-level cut, with 
 
 **Slew range at the typical code.** With the code forced to typical, the output stage alone gave 0.53 to 0.61 V/ns at ss_hot_low and 1.5 to 1.66 V/ns at ff_cold_high in the 1.8 V range, so compensation must add about 60% at the slow corner and remove about 30% at the fast one. The leg split follows from that (see the comments in spice/output_stage.sp). With the detectors and encoder acting, the link bench at ff_cold_high gives 1.26 to 1.28 V/ns (1.8 V) and 1.14 to 1.17 V/ns (3.3 V).
 
+**Late falling edge at ss_hot_low in the 1.8 V range.** The link bench at ss_hot_low, 1.8 V, read every bit but gave an eye of only 52% of VDDIO. DOUT to the load took 3.8 ns on the rise and 5.8 ns on the fall, so isolated zeros never reached the bottom rail. On the fall, the nor3_1 gate took 1 ns to raise the level shifter's input through its three series PMOS, the level shifter's falling output fights its own PMOS for another 1 ns, and the PMOS stack of the final stage is the weak side at 1.62 V. The gate is now nor3_4, which brings the fall to 4.6 ns against 3.9 ns on the rise (output stage alone, ss, 85 C, 1.62 V) and the eye to 95.7% (link bench, ss_hot_low, 1.8 V).
+
 ## Detectors
 
 **Comparator stuck at Q = 1.** The first clocked_comparator drove its SR latch straight from the latch stage, whose output load then depended on the flag, and the comparator held Q = 1 whatever the inputs. Buffered latch outputs (S and R inverters) fixed it.
