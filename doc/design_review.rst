@@ -29,7 +29,7 @@ First review
      - A string of g5v0d10v5 diodes at a 0.6 V tap settled in microseconds, so V read low at tt and ff_cold_high.
      - high
      - One ratiometric string of pfet_01v8_lvt diodes for each range behind a g5v0d10v5 switch, taps at 0.9 V.
-     - Detector bench prints the tap at the first and last decision. In the 3.3 V range it is within 1.3% at the first decision at tt, ss_hot_low, ff_cold_high and fs, but 38% short at sf. In the 1.8 V range the first decision comes before the range decision has switched the string on. Both are pending.
+     - Detector bench prints the tap at the first and last decision. In the 3.3 V range it is within 0.7% at the first decision at every corner, with a speed-up capacitor across the upper diodes. In the 1.8 V range the first decision comes before the range decision has switched the string on (pending).
    * - R4
      - In the 1.8 V range the whole data path ran on VDDIO, so 100 mV of ripple gave 310 to 400 ps of jitter.
      - high

@@ -40,6 +40,11 @@ XD3_D8 TAP3 TAP3 D3_7 D3_7 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=7 ad=11.6 
 XD3_D9 D3_9 D3_9 TAP3 TAP3 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=7 ad=11.6 as=11.6 pd=42.32 ps=42.32
 XD3_D10 D3_10 D3_10 D3_9 D3_9 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=7 ad=11.6 as=11.6 pd=42.32 ps=42.32
 XD3_D11 VSS VSS D3_10 D3_10 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=7 ad=11.6 as=11.6 pd=42.32 ps=42.32
+* speed-up cap across the upper 8 diodes
+* The diodes alone charged the tap and its 290 fF with 8 to 12 uA, so at sf the tap was still
+* 5% short 160 ns after OE rose. 10 x 10 um against the tap load puts the tap near 0.9 V of
+* 3.3 V as soon as the switch closes, and the diodes only set the last few mV.
+XCUP TOP3 TAP3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 0.42 um pull-down: takes the tap to 0 V once the string is off
 XPD3 TAP3 EN3_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1
 
@@ -58,9 +63,8 @@ XTG3N TAP RANGE_3V3 TAP3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 XTG3P TAP RANGE_N TAP3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XTG1N TAP RANGE_N TAP1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XTG1P TAP RANGE_3V3 TAP1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-* Each comparator kicks its inputs at the strobe, and its threshold side carries 400 fF.
-* 290 fF here holds the kick error to +5 to +10 mV. Matching it fully (800 fF) removes
-* the error but leaves the tap 10% short at the first decision.
+* Each comparator kicks its inputs down at the strobe. 290 fF here holds the kick error to
+* +5 to +10 mV. A smaller cap let the kick make some 1.8 V mismatch samples read low.
 XCTAP TAP VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * wire load estimate
 CwTAP TAP VSS 5f

@@ -24,7 +24,9 @@ Each entry is a failure met while building the first transistor-level cut, with 
 
 **Narrow N stack.** The N skew stack of four 0.7 x 0.15 um devices is close to the kit's narrow-width limit, and its mismatch is large. Two of 30 mismatch samples at tt read N slow (samples 5 and 16, both ranges). This is still open and is listed in signoff/pending.
 
-**VDDIO tap taken before the 1.8 V string is on.** The 1.8 V string is enabled only once the range detector has read the 1.8 V range, so the level detector's first decision (80 ns in the detector bench) sees the tap at 0.29 V instead of 0.90 V and reads low. The four-reading filter of the encoder discards a single reading, so no code moves, but the first reading is not valid. This is listed in signoff/pending.
+**Slow 3.3 V tap at sf.** The eleven lvt diodes of the 3.3 V string run at 0.3 V each, deep in weak inversion, and at sf they charged the tap and its 290 fF so slowly that the tap was 38% short at the first decision and still 5% short after 160 ns. In the link bench at sf, 3.3 V, four low readings moved VSTAT to low at 201 ns and back at 361 ns, inside the data. A smaller tap capacitor (6 x 6 um) settled the tap in time, but the comparators' kick then pulled the tap low enough that 8 of 180 mismatch runs read V low, so the 12 x 12 um capacitor stays. A 10 x 10 um MIM capacitor across the upper eight diodes now sets the tap near its final value by capacitive division as soon as the string switch closes. At every corner the 3.3 V tap is within 0.7% at the first decision (detector bench), and the mismatch runs read V nominal again.
+
+**VDDIO tap taken before the 1.8 V string is on.** The 1.8 V string is enabled only once the range detector has read the 1.8 V range, so the level detector's first decision (80 ns in the detector bench) sees the tap at 0.55 V instead of 0.90 V at tt and reads low. The four-reading filter of the encoder discards a single reading, so no code moves, but the first reading is not valid. This is listed in signoff/pending.
 
 ## Simulation
 
@@ -45,3 +47,5 @@ Timed with `signoff sim signoff/culvert_outbuf.toml BENCH --corner ff_cold_high 
 | detector (40 runs at four corners) | 597 s | about 15 s | 30 s |
 
 The link fits its budget. ground_bounce takes more than twice its budget, because its three further output stages bring their 65 leg units and 12 predrivers each, and their die rails and package pins add nodes. It stays inside the 30-minute limit that signoff allows a run.
+
+The whole of CI (`.ci/run` on a clean clone, 8 cores) took 30 minutes of wall time and 183 CPU minutes, with the two ground_bounce runs at ff_cold_high on the longest path.
