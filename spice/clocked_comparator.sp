@@ -7,7 +7,7 @@ XMT0P THS Q TH0 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 
 XMT1N THS Q TH1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XMT1P THS QB TH1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 * The ramp input sits on a large MIM, so the tap side gets a small one to take the kickback.
-* At 7 x 7 um the divider taps settle with a time constant near 15 ns. At 14 x 14 it was 45 ns,
+* At 7 x 7 um the divider taps settle with a time constant under 20 ns. At 14 x 14 it was 45 ns,
 * and the first readings after OE rose came out wrong.
 XCTH THS VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 

@@ -63,8 +63,8 @@ XTG3N TAP RANGE_3V3 TAP3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 XTG3P TAP RANGE_N TAP3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XTG1N TAP RANGE_N TAP1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XTG1P TAP RANGE_3V3 TAP1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-* Each comparator kicks its inputs down at the strobe. 290 fF here holds the kick error to
-* +5 to +10 mV. A smaller cap let the kick make some 1.8 V mismatch samples read low.
+* Each comparator kicks its inputs down at the strobe, and 290 fF here keeps that kick small.
+* At 6 x 6 um the kick made some mismatch samples read V low in the 1.8 V range.
 XCTAP TAP VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * wire load estimate
 CwTAP TAP VSS 5f

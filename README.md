@@ -16,7 +16,40 @@ culvert_outbuf is a single-bit SKY130 output buffer for the pixel-data bus of im
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is extracted yet). They come from one `signoff run signoff/culvert_outbuf.toml` inside `.ci/run` on a clean clone of commit 89d95a8 (2026-12-22, 33 minutes on 8 cores), and the link figures per corner are printed by the link bench in that run. The final verdict of that run was SIGNOFF OPEN, with every miss listed in signoff/pending.
+
+The link bench sends the first 64 bits of PRBS7 at 200 Mb/s through the package into 5 pF after RESET and 12 CLK cycles. Codes are the final PSTAT, NSTAT and VSTAT group bits.
+
+| Corner | VDDIO range | Bit errors | Eye height (% of VDDIO) | Slew, slowest to fastest edge (V/ns) | PSTAT, NSTAT, VSTAT |
+|---|---|---|---|---|---|
+| tt | 1.8 V | 0 | 99.7 | 1.04 to 1.05 | 011, 011, 011 |
+| tt | 3.3 V | 0 | 97.3 | 1.12 to 1.15 | 011, 011, 011 |
+| ss_hot_low | 1.8 V | 0 | 95.6 | 0.81 to 0.89 | 111, 111, 111 |
+| ss_hot_low | 3.3 V | 0 | 94.8 | 1.06 to 1.10 | 111, 111, 111 |
+| ff_cold_high | 1.8 V | 0 | 100.0 | 1.27 to 1.29 | 001, 001, 001 |
+| ff_cold_high | 3.3 V | 0 | 97.3 | 1.14 to 1.17 | 001, 001, 001 |
+| sf | 1.8 V | 0 | 99.8 | 0.97 to 1.02 | 111, 001, 011 |
+| sf | 3.3 V | 0 | 95.0 | 0.98 to 1.27 | 111, 001, 011 |
+| fs | 1.8 V | 0 | 99.6 | 1.00 to 1.09 | 001, 111, 011 |
+| fs | 3.3 V | 0 | 96.1 | 0.95 to 1.29 | 001, 111, 011 |
+
+| Specification row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| Slew ratio across corners, 1.8 V range | at most 1.6 | 1.58 | | met |
+| Slew ratio across corners, 3.3 V range | at most 1.6 | 1.36 | | met |
+| Stretch slew ratio | at most 1.4 | 1.58 and 1.36 | | met at 3.3 V, missed at 1.8 V (stretch) |
+| Detector codes, fast | 0 | 0 | ff_cold_high | met |
+| Detector codes, slow | 2 | 2 | ss_hot_low | met |
+| Distinct P and N codes | at least 1 | 1 | sf, fs | met |
+| Typical codes in 30 mismatch samples | 3 | 2 | tt, samples 5 and 16 (N reads slow) | missed, pending |
+| Ground bounce, four buffers | at most 150 mV | 123.9 mV | ff_cold_high, 1.8 V | met |
+| Detector and bias current | at most 200 uA | 87.2 uA | tt, 3.3 V | met |
+| Disabled leakage (stretch) | at most 1 uA | 4.28 uA | ff, 85 C, 3.3 V | missed (stretch) |
+| Encoder testbench and reset test | 0 failures, 0 unknowns | 0, 0 | RTL and gates | met |
+| Model jitter and agreement | 250 ps, 10% | not measured | | the model is not built yet, pending |
+| Encoder flow slack and routing | 0 | not measured | | the flow is not built yet, pending |
+
+Rows of our own, from the design review: the detector reads slow at ss_hot_low with core VDD at 1.98 V and fast at ff_cold_high with core VDD at 1.62 V, reads typical at 40% and 60% CLK duty, and the PAD current with VDD held at 0 V is at most 0.079 uA (limit 1 uA). All of these are met. After VDDIO arrives from 0.9 or 1.1 of nominal, V reads nominal in all 120 mismatch runs, but the row misses on the same N samples as above.
 
 ## Ports
 

@@ -48,4 +48,4 @@ Timed with `signoff sim signoff/culvert_outbuf.toml BENCH --corner ff_cold_high 
 
 The link fits its budget. ground_bounce takes more than twice its budget, because its three further output stages bring their 65 leg units and 12 predrivers each, and their die rails and package pins add nodes. It stays inside the 30-minute limit that signoff allows a run.
 
-The whole of CI (`.ci/run` on a clean clone, 8 cores) took 30 minutes of wall time and 183 CPU minutes, with the two ground_bounce runs at ff_cold_high on the longest path.
+The whole of CI (`.ci/run` on a clean clone of commit 89d95a8, 8 cores) took 33 minutes of wall time and 218 CPU minutes, with the two ground_bounce runs at ff_cold_high on the longest path.
