@@ -101,3 +101,12 @@ def test_missing_flag_fails(tmp_path):
     write(path, found)
     with pytest.raises(detcodes.FlagError):
         detcodes.read_flags(path)
+
+
+@pytest.mark.parametrize("garbled", ["1.2.3", "nan", "inf"])
+def test_garbled_number_fails(tmp_path, garbled):
+    path = tmp_path / "detector_flags.txt"
+    write(path, levels())
+    path.write_text(path.read_text().replace("p_slow = 2e-05", f"p_slow = {garbled}"))
+    with pytest.raises(detcodes.FlagError):
+        detcodes.read_flags(path)

@@ -1,4 +1,5 @@
 """Detector codes from the six flag levels that the detector bench writes."""
+import math
 import re
 from pathlib import Path
 
@@ -18,10 +19,14 @@ def read_flags(path):
     for line in path.read_text().splitlines():
         if not line.strip():
             continue
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*", line)
-        if not match:
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        try:
+            value = float(match.group(2))
+        except (AttributeError, ValueError):
+            value = math.nan
+        if not math.isfinite(value):
             raise FlagError(f"{path}: cannot read {line!r}")
-        levels[match.group(1)] = float(match.group(2))
+        levels[match.group(1)] = value
     missing = [name for name in ("vdd",) + FLAGS if name not in levels]
     if missing:
         raise FlagError(f"{path}: no {', '.join(missing)}")
