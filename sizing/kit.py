@@ -17,8 +17,8 @@ CORNERS = {
     "ff": ("ff", "nom", "nom"),
     "sf": ("sf", "nom", "nom"),
     "fs": ("fs", "nom", "nom"),
-    "ss_hot_low": ("ss", "high", "high"),
-    "ff_cold_high": ("ff", "low", "low"),
+    "ss_hot_low": ("ss", "low", "low"),
+    "ff_cold_high": ("ff", "high", "high"),
 }
 
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
