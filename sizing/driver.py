@@ -6,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
+import output_stage  # noqa: E402
 
 RUNS = kit.ROOT / "build" / "sizing" / "driver"
 PACKAGE = kit.ROOT / "benches" / "package.sp"
@@ -40,6 +41,29 @@ echo "p_ua_um = $&p"
             found = kit.values(kit.run(deck, RUNS / f"iv_{corner}_{nominal}"))
             rows.append((corner, nominal, vio, found["n_ua_um"], found["p_ua_um"]))
     return rows
+
+
+def first_split(rows):
+    """Leg widths per unit of the typical width, from the current table alone.
+
+    A corner's code turns on legs 0..code of each group, and the edge rate goes with
+    width times current, so each main corner gives one equation in the base width
+    and the four steps of a side. In the 1.8 V range VDD equals VDDIO at these corners,
+    so the nfet column also stands for the 1.8 V parts, whose GN swings to VDD.
+    """
+    current = {(corner, nominal): (n, p) for corner, nominal, vio, n, p in rows}
+    found = {}
+    for nominal in (1.8, 3.3):
+        for side, column, groups in (("pull-up", 1, (0, 2)), ("pull-down", 0, (1, 2 if nominal > 2.5 else 3))):
+            equations, wanted = [], []
+            for corner in output_stage.MAIN:
+                code = output_stage.CODES[corner]
+                process, voltage = code[groups[0]], code[groups[1]]
+                equations.append([1] + [1 if process >= k else 0 for k in (1, 2)]
+                                 + [1 if voltage >= k else 0 for k in (1, 2)])
+                wanted.append(current[("tt", nominal)][column] / current[(corner, nominal)][column])
+            found[(nominal, side)] = np.linalg.solve(np.array(equations, float), wanted)
+    return found
 
 
 def edge_deck(corner, temp, vio, width, device, edge_ns=0.4):
@@ -96,8 +120,15 @@ def width_for(points, target):
 def main():
     print("g5v0d10v5, L = 0.5 um, VGS = VDDIO, VDS = VDDIO/2 (uA/um)")
     print(f"{'corner':14s}{'range':>6s}{'VDDIO':>7s}{'nfet':>9s}{'pfet':>9s}")
-    for corner, nominal, vio, n, p in current_table():
+    rows = current_table()
+    for corner, nominal, vio, n, p in rows:
         print(f"{corner:14s}{nominal:6.1f}{vio:7.2f}{n:9.1f}{p:9.1f}")
+
+    print("\nFirst leg split, widths per unit of the typical width (base is group 0 of both groups)")
+    print(f"{'range':>5s} {'side':10s}{'base':>7s}{'proc 1':>8s}{'proc 2':>8s}{'volt 1':>8s}{'volt 2':>8s}")
+    for (nominal, side), steps in first_split(rows).items():
+        print(f"{nominal:5.1f} {side:10s}" + "".join(f"{x:8.3f}" for x in steps))
+    print("sizing/output_stage.py (split) then solves the same equations from simulated slews.")
 
     print(f"\nSlew at the load (V/ns), one device, 0.4 ns gate edge, {LOAD_PF} pF, tt 27 C")
     table = slew_table()

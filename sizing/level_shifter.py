@@ -11,10 +11,17 @@ RUNS = kit.ROOT / "build" / "sizing" / "level_shifter"
 SPICE = kit.ROOT / "spice" / "level_shifter.sp"
 
 # corner, temperature, VDD, VDDIO
-SLOW = ("ss_hot_low", 85, 1.62, 1.62)
-CONTENTION = [("fs", -40, 1.62, 3.63), ("fs", 85, 1.62, 3.63)]
-REPORT = [("tt", 27, 1.8, 1.8), ("ss_hot_low", 85, 1.62, 1.62),
-          ("tt", 27, 1.8, 3.3), ("ss_hot_low", 85, 1.62, 2.97)]
+# The shifter times only the 3.3 V parts; at VDDIO 1.62 V it must still switch (enables).
+SLOW = ("ss_hot_low", 85, 1.62, 2.97)
+FAST = ("ff_cold_high", -40, 1.98, 3.63)
+CONTENTION = [("fs", -40, 1.62, 3.63), ("fs", 85, 1.62, 3.63), ("ss_hot_low", 85, 1.62, 1.62)]
+REPORT = [("tt", 27, 1.8, 3.3), ("ss_hot_low", 85, 1.62, 2.97), ("ff_cold_high", -40, 1.98, 3.63),
+          ("ss_hot_low", 85, 1.62, 1.62)]
+# The committed point is not the best of the standalone grid. In the output stage, with the
+# predriver's own final stage and gate resistors, the standalone best (8, 1, 4, 8) left the
+# 3.3 V rise 36 to 110 ps ahead of the fall over the five corners, and (8, 1.5, 4, 12) left
+# it 2 to 34 ps behind (sizing/output_stage.py, corners).
+COMMITTED = (8, 1.5, 4, 12)
 
 
 def measures(output):
@@ -41,7 +48,7 @@ def current_table():
     return rows
 
 
-def candidate(wn, wp, wout, winv=4.0):
+def candidate(wn, wp, wpo, wno, winv=4.0):
     """The topology of spice/level_shifter.sp with free widths."""
     m = kit.mos
     lines = [".subckt level_shifter IN OUT OUTB VDD VDDIO VSS",
@@ -52,20 +59,19 @@ def candidate(wn, wp, wout, winv=4.0):
              m("P1", "X", "Y", "VDDIO", "VDDIO", "pfet_g5v0d10v5", wp, 0.5),
              m("P2", "Y", "X", "VDDIO", "VDDIO", "pfet_g5v0d10v5", wp, 0.5)]
     for out, node, core in (("OUT", "X", "INB"), ("OUTB", "Y", "IN")):
-        lines += [m(f"P{out}", out, node, "VDDIO", "VDDIO", "pfet_g5v0d10v5", wout, 0.5),
-                  m(f"N{out}", out, node, "VSS", "VSS", "nfet_g5v0d10v5", 1, 0.5),
-                  m(f"X{out}", out, core, "VSS", "VSS", "nfet_g5v0d10v5", wout, 0.5)]
+        lines += [m(f"P{out}", out, node, "VDDIO", "VDDIO", "pfet_g5v0d10v5", wpo, 0.5),
+                  m(f"X{out}", out, core, "VSS", "VSS", "nfet_g5v0d10v5", wno, 0.5)]
     return "\n".join(lines) + "\n.ends\n"
 
 
 def bench(corner, temp, vdd, vio, subckt):
-    """IN through a kit buffer, 20 fF and a 4/2 um final-stage inverter on each output."""
+    """IN through a kit buffer, 20 fF and a 6/3 um final stage on each output."""
     deck = "level shifter delay\n" + kit.header(corner, temp) + f".include {kit.CELLS}\n" + subckt
     load = ""
     for out in ("out", "outb"):
         load += f"c{out} {out} 0 20f\n"
-        load += kit.mos(f"fp{out}", f"f{out}", out, "vio", "vio", "pfet_g5v0d10v5", 4, 0.5) + "\n"
-        load += kit.mos(f"fn{out}", f"f{out}", out, "0", "0", "nfet_g5v0d10v5", 2, 0.5) + "\n"
+        load += kit.mos(f"fp{out}", f"f{out}", out, "vio", "vio", "pfet_g5v0d10v5", 6, 0.5) + "\n"
+        load += kit.mos(f"fn{out}", f"f{out}", out, "0", "0", "nfet_g5v0d10v5", 3, 0.5) + "\n"
         load += f"cf{out} f{out} 0 100f\n"
     half, halfio = vdd / 2, vio / 2
     deck += f"""vdd vdd 0 {vdd}
@@ -108,28 +114,32 @@ def main():
               f"{found['p363']:9.1f}{ratio:13.2f}")
     print(f"latch pull-down over load at least {worst:.1f} so it flips at VDDIO 3.63 V, VDD 1.62 V\n")
 
-    print(f"Delay grid (ps) at {SLOW[0]} {SLOW[1]} C, VDD {SLOW[2]} V, VDDIO {SLOW[3]} V; "
-          "'-' fails to switch at fs, VDDIO 3.63 V")
-    print(f"{'wn':>4s}{'wp':>5s}{'wout':>5s}{'out_rise':>10s}{'out_fall':>10s}{'outb_rise':>11s}{'outb_fall':>11s}{'worst':>8s}")
-    best = None
-    for index, (wn, wp, wout) in enumerate(itertools.product([4, 6, 8], [1.0, 1.5, 2.0], [4, 6, 8])):
-        subckt = candidate(wn, wp, wout)
-        ok = all(delays(c, t, vd, vi, subckt, f"grid_c{index}_{c}{t}") for c, t, vd, vi in CONTENTION)
+    # The predriver turns the pull-up on with OUTB rising and the pull-down on with OUT
+    # falling, so those two edges must be fast and equal at both 3.3 V extremes.
+    print("Turn-on edges (ps): OUTB rising and OUT falling at ss_hot_low 2.97 V and ff_cold_high 3.63 V; "
+          "'-' fails to switch at a contention corner")
+    print(f"{'wn':>4s}{'wp':>5s}{'wpo':>5s}{'wno':>5s}{'ss rise':>9s}{'ss fall':>9s}{'ff rise':>9s}{'ff fall':>9s}"
+          f"{'worst':>7s}{'mismatch':>10s}")
+    rows = []
+    for index, (wn, wp, wpo, wno) in enumerate(itertools.product([6, 8], [1.0, 1.5], [2, 4, 8], [8, 12])):
+        subckt = candidate(wn, wp, wpo, wno)
+        ok = all(delays(c, t, vd, vi, subckt, f"grid_c{index}_{c}{t}_{vi}") for c, t, vd, vi in CONTENTION)
         slow = delays(*SLOW, subckt, f"grid_s{index}")
-        if not ok or slow is None:
-            print(f"{wn:4g}{wp:5g}{wout:5g}{'-':>10s}")
+        fast = delays(*FAST, subckt, f"grid_f{index}")
+        mark = "  committed" if (wn, wp, wpo, wno) == COMMITTED else ""
+        if not ok or slow is None or fast is None:
+            print(f"{wn:4g}{wp:5g}{wpo:5g}{wno:5g}{'-':>9s}{mark}")
             continue
-        worst_delay = max(slow.values())
-        print(f"{wn:4g}{wp:5g}{wout:5g}{slow['out_rise']:10.0f}{slow['out_fall']:10.0f}"
-              f"{slow['outb_rise']:11.0f}{slow['outb_fall']:11.0f}{worst_delay:8.0f}")
-        # a wider part must buy at least 5% of delay
-        area = 2 * (wn + wp + 2 * wout)
-        if best is None or worst_delay < 0.95 * best[0] or (worst_delay < best[0] and area <= best[1]):
-            best = (worst_delay, area, wn, wp, wout)
-    print(f"\nchosen: latch pull-down {best[2]} um, load {best[3]} um, output PMOS and core pull-down "
-          f"{best[4]} um (worst {best[0]:.0f} ps)\n")
+        worst = max(slow["outb_rise"], slow["out_fall"])
+        mismatch = max(abs(slow["outb_rise"] - slow["out_fall"]), abs(fast["outb_rise"] - fast["out_fall"]))
+        rows.append((worst + mismatch, worst, mismatch, (wn, wp, wpo, wno)))
+        print(f"{wn:4g}{wp:5g}{wpo:5g}{wno:5g}{slow['outb_rise']:9.0f}{slow['out_fall']:9.0f}"
+              f"{fast['outb_rise']:9.0f}{fast['out_fall']:9.0f}{worst:7.0f}{mismatch:10.0f}{mark}")
+    best = min(rows)
+    print(f"\nstandalone best, worst plus mismatch: latch pull-down {best[3][0]} um, load {best[3][1]} um, output PMOS "
+          f"{best[3][2]} um, core pull-down {best[3][3]} um ({best[1]:.0f} ps, mismatch {best[2]:.0f} ps)\n")
 
-    print(f"spice/level_shifter.sp, load 20 fF and a 4/2 um inverter (ps)")
+    print(f"spice/level_shifter.sp, load 20 fF and a 6/3 um final stage (ps)")
     print(f"{'corner':12s}{'VDD':>6s}{'VDDIO':>7s}{'out_rise':>10s}{'out_fall':>10s}{'outb_rise':>11s}{'outb_fall':>11s}{'delay':>8s}")
     subckt = SPICE.read_text()
     for corner, temp, vdd, vio in REPORT:

@@ -1,37 +1,48 @@
-* Predriver of one leg part: core gating, level shift, VDDIO final stage
-.subckt predriver D DD EN_P EN_N PG_IO PG_IOB GP GN VDD VDDIO VSS up=1 dn=1
+* Predriver of one 3.3 V leg part: core gating, level shift, VDDIO final stage
+.subckt predriver UP DN EN_P EN_N PG_IO PG_IOB GP GN VDD VDDIO VSS up=1 dn=1 rgp=1 rgn=1
 
-* core gating, break-before-make
-* The pull-up asks for D and DD high, the pull-down for both low, so the side
-* that turns off always acts one DD delay before the side that turns on.
-XNPU D DD EN_P VSS VSS VDD VDD PU_N sky130_fd_sc_hd__nand3_1
-XIEN EN_N VSS VSS VDD VDD EN_NB sky130_fd_sc_hd__inv_1
-* nor3_4: the three-PMOS pull-up of nor3_1 took 1 ns into the level shifter at ss, 1.62 V,
-* and left the fall 2 ns behind the rise
-XNPD D DD EN_NB VSS VSS VDD VDD PD sky130_fd_sc_hd__nor3_4
+* final stage widths (um), at least the kit's 0.42 um
+* rgp and rgn are the lengths (um) of the gate resistors, set to 49 um2 over the leg width.
+.param wgp={max(0.42, up)}
+.param wgn={max(0.42, 0.5*up)}
+.param wnp={max(0.42, 0.8*dn)}
+.param wnn={max(0.42, 0.42*dn)}
+
+* core gating
+* Both requests reach their level shifter as a falling input. The pull-up then turns on
+* with OUTB rising and the pull-down with OUT falling, and the shifter is sized to make
+* those two edges equal.
+XMUN1 PUM EN_P VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=1.88 ps=1.88
+XMUN2 PU_N UP PUM VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=1.88 ps=1.88
+XMUP1 PU_N UP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XMUP2 PU_N EN_P VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XMDN1 PDM EN_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=1.88 ps=1.88
+XMDN2 PD_N DN PDM VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=1.88 ps=1.88
+XMDP1 PD_N DN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XMDP2 PD_N EN_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * level shift
 XLSU PU_N PU_IO_N PU_IO VDD VDDIO VSS level_shifter
-XLSD PD PD_IO PD_IO_N VDD VDDIO VSS level_shifter
+XLSD PD_N PD_IO_N PD_IO VDD VDDIO VSS level_shifter
 
-* final stage, pull-up gate: GP = not (PU and PG_IO)
-* NMOS stack sets the turn-on edge of the leg (about 0.4 ns into its gates), PMOS turns it off fast
-XMP1 GP PU_IO VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={1.0*up} l=0.5 ad={0.29*up} as={0.29*up} pd={1.0*up+0.58} ps={1.0*up+0.58}
-XMP2 GP PG_IO VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={1.0*up} l=0.5 ad={0.29*up} as={0.29*up} pd={1.0*up+0.58} ps={1.0*up+0.58}
-XMN1 GP PU_IO NP VSS sky130_fd_pr__nfet_g5v0d10v5 w={0.5*up} l=0.5 ad={0.145*up} as={0.145*up} pd={0.5*up+0.58} ps={0.5*up+0.58}
-XMN2 NP PG_IO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={0.5*up} l=0.5 ad={0.145*up} as={0.145*up} pd={0.5*up+0.58} ps={0.5*up+0.58}
+* final stage, pull-up gate: GP = not (PU_IO and PG_IO)
+XMP1 GPS PU_IO VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={wgp} l=0.5 ad={0.29*wgp} as={0.29*wgp} pd={wgp+0.58} ps={wgp+0.58}
+XMP2 GPS PG_IO VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={wgp} l=0.5 ad={0.29*wgp} as={0.29*wgp} pd={wgp+0.58} ps={wgp+0.58}
+XMN1 GPS PU_IO NP VSS sky130_fd_pr__nfet_g5v0d10v5 w={wgn} l=0.5 ad={0.29*wgn} as={0.29*wgn} pd={wgn+0.58} ps={wgn+0.58}
+XMN2 NP PG_IO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wgn} l=0.5 ad={0.29*wgn} as={0.29*wgn} pd={wgn+0.58} ps={wgn+0.58}
 
 * final stage, pull-down gate: GN = not (PD_IO_N or PG_IOB)
-* PMOS stack sets the turn-on edge, NMOS pair turns the leg off fast
-XMP3 NN PD_IO_N VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={0.8*dn} l=0.5 ad={0.232*dn} as={0.232*dn} pd={0.8*dn+0.58} ps={0.8*dn+0.58}
-XMP4 GN PG_IOB NN VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={0.8*dn} l=0.5 ad={0.232*dn} as={0.232*dn} pd={0.8*dn+0.58} ps={0.8*dn+0.58}
-XMN3 GN PD_IO_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={0.42*dn} l=0.5 ad={0.1218*dn} as={0.1218*dn} pd={0.42*dn+0.58} ps={0.42*dn+0.58}
-XMN4 GN PG_IOB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={0.42*dn} l=0.5 ad={0.1218*dn} as={0.1218*dn} pd={0.42*dn+0.58} ps={0.42*dn+0.58}
+XMP3 NN PG_IOB VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={wnp} l=0.5 ad={0.29*wnp} as={0.29*wnp} pd={wnp+0.58} ps={wnp+0.58}
+XMP4 GNS PD_IO_N NN VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={wnp} l=0.5 ad={0.29*wnp} as={0.29*wnp} pd={wnp+0.58} ps={wnp+0.58}
+XMN3 GNS PD_IO_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wnn} l=0.5 ad={0.29*wnn} as={0.29*wnn} pd={wnn+0.58} ps={wnn+0.58}
+XMN4 GNS PG_IOB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wnn} l=0.5 ad={0.29*wnn} as={0.29*wnn} pd={wnn+0.58} ps={wnn+0.58}
 
-* gate wiring to the units
-* wire load estimate
-Cw1 GP VSS {2e-15*up}
-* wire load estimate
-Cw2 GN VSS {2e-15*dn}
+* gate resistors
+* The final stage is fast and balanced, and a poly resistor into each leg gate sets the
+* 0.2 ns gate edge for the VSSIO bounce. Slowing the stage itself put its N stack in the
+* rise path against its P stack in the fall path, which spread the rise against fall delay
+* over 120 to 200 ps between sf and fs.
+XRGP GPS GP VSS sky130_fd_pr__res_high_po_0p35 l={rgp}
+XRGN GNS GN VSS sky130_fd_pr__res_high_po_0p35 l={rgn}
 
 .ends predriver
