@@ -1,9 +1,10 @@
-// The slew encoder turns the corner detectors' flags into the thermometer codes
-// that enable the driver legs. Each group (P, N and V) holds a code from 0 (fast, or
-// VDDIO high) to 2 (slow, or VDDIO low), reads its flags at every other CLK falling
-// edge, and moves the code one step toward the reading only after four successive
-// readings lie on the same side of it. RESET, OE and power-good put every code back
-// to typical, and OE, EN and RESET override the outputs in that order.
+// The slew encoder turns the detectors' flags into the thermometer codes that enable
+// the driver legs. Each group (P, N, V and D) holds a code from 0 (fast, or supply high)
+// to 2 (slow, or supply low), reads its flags at every other CLK falling edge, and moves
+// the code one step toward the reading only after four successive readings lie on the
+// same side of it. ARM holds the detectors' strobes off for the first two readings after
+// OE rises, while their threshold taps settle. RESET, OE and power-good put every code
+// back to typical, and OE, EN and RESET override the outputs in that order.
 module slew_encoder (
   input  logic       clk,
   input  logic       reset,
@@ -17,14 +18,18 @@ module slew_encoder (
   input  logic       n_slow,
   input  logic       v_high,
   input  logic       v_low,
+  input  logic       d_high,
+  input  logic       d_low,
   output logic       ramp,
+  output logic       arm,
   output logic [2:0] pstat,
   output logic [2:0] nstat,
   output logic [2:0] vstat,
+  output logic [2:0] dstat,
   output logic       range_1v8
 );
 
-  localparam int GROUPS = 3;
+  localparam int GROUPS = 4;
 
   // Clear and override terms
 
@@ -34,26 +39,38 @@ module slew_encoder (
   assign active = oe & pgood;
   assign clear  = reset | ~active;
 
-  // Ramp and range qualification
-  logic range_low_once;
+  // Ramp, hold-off and range qualification
+  // held records the first two ramp periods, and arm rises at the falling edge after
+  // the second of them has been read.
+  logic [1:0] held;
+  logic       range_low_once;
+  logic       range_qualified;
 
   always_ff @(negedge clk or negedge active) begin
     if (!active) begin
-      ramp           <= 1'b0;
-      range_low_once <= 1'b0;
-      range_1v8      <= 1'b0;
+      ramp            <= 1'b0;
+      held            <= '0;
+      arm             <= 1'b0;
+      range_low_once  <= 1'b0;
+      range_qualified <= 1'b0;
     end else begin
-      ramp           <= ~ramp;
-      range_low_once <= ~range_3v3;
-      range_1v8      <= ~range_3v3 & range_low_once;
+      ramp            <= ~ramp;
+      held            <= held | {held[0] & ramp, ramp};
+      arm             <= arm | (held[1] & ~ramp);
+      range_low_once  <= arm & ~range_3v3;
+      range_qualified <= arm & ~range_3v3 & range_low_once;
     end
   end
 
-  // Flags, P in bit 0, N in bit 1, V in bit 2
+  // The 1.8 V parts stop at once, unclocked, when VDDIO rises through the range trip,
+  // because at 3.3 V they would fight their own gate pull-ups.
+  assign range_1v8 = range_qualified & ~range_3v3;
+
+  // Flags, P in bit 0, N in bit 1, V in bit 2, D in bit 3
   logic [GROUPS-1:0] flag_fast;
   logic [GROUPS-1:0] flag_slow;
-  assign flag_fast = {v_high, n_fast, p_fast};
-  assign flag_slow = {v_low, n_slow, p_slow};
+  assign flag_fast = {d_high, v_high, n_fast, p_fast};
+  assign flag_slow = {d_low, v_low, n_slow, p_slow};
 
   // Group state
   // A code is held as extreme (code 0 or 2) and fast_side (which of the two), so
@@ -68,7 +85,8 @@ module slew_encoder (
   // Reading against the code
   // A reading on the side that fast_side names advances a typical code, and any other
   // reading advances an extreme code back toward typical. A reading on the far side
-  // of a typical code starts a new run.
+  // of a typical code starts a new run. Only armed readings count.
+  logic              read;
   logic [GROUPS-1:0] decided;
   logic [GROUPS-1:0] toward;
   logic [GROUPS-1:0] on_side;
@@ -76,12 +94,13 @@ module slew_encoder (
   logic [GROUPS-1:0] turn;
   logic [GROUPS-1:0] step;
 
+  assign read    = ~ramp & arm;
   assign decided = flag_fast ^ flag_slow;
   assign toward  = (fast_side & flag_fast) | (~fast_side & flag_slow);
   assign on_side = decided & toward;
   assign advance = extreme ^ on_side;
-  assign turn    = {GROUPS{~ramp}} & ~extreme & decided & ~toward;
-  assign step    = {GROUPS{~ramp}} & advance & count_second & ~count_first;
+  assign turn    = {GROUPS{read}} & ~extreme & decided & ~toward;
+  assign step    = {GROUPS{read}} & advance & count_second & ~count_first;
 
   always_ff @(negedge clk or posedge clear) begin
     if (clear) begin
@@ -94,7 +113,7 @@ module slew_encoder (
         if (turn[g]) fast_side[g] <= flag_fast[g];
         if (step[g]) extreme[g] <= on_side[g];
       end
-      if (!ramp) begin
+      if (read) begin
         count_first  <= (advance & ~count_second) | turn;
         count_second <= advance & count_first;
       end
@@ -110,5 +129,6 @@ module slew_encoder (
   assign pstat = {stat_top[0], stat_mid[0], active};
   assign nstat = {stat_top[1], stat_mid[1], active};
   assign vstat = {stat_top[2], stat_mid[2], active};
+  assign dstat = {stat_top[3], stat_mid[3], active};
 
 endmodule

@@ -8,9 +8,9 @@ module tb_slew_encoder;
 
   logic clk = 1'b0;
   logic reset, en, oe, pgood, range_3v3;
-  logic p_fast, p_slow, n_fast, n_slow, v_high, v_low;
-  logic ramp, range_1v8;
-  logic [2:0] pstat, nstat, vstat;
+  logic p_fast, p_slow, n_fast, n_slow, v_high, v_low, d_high, d_low;
+  logic ramp, arm, range_1v8;
+  logic [2:0] pstat, nstat, vstat, dstat;
 
   int failures = 0;
   int reset_unknowns = 0;
@@ -19,11 +19,12 @@ module tb_slew_encoder;
 `ifdef GATES
   slew_encoder dut (
     .clk, .reset, .en, .oe, .pgood, .range_3v3,
-    .p_fast, .p_slow, .n_fast, .n_slow, .v_high, .v_low,
-    .ramp, .range_1v8,
+    .p_fast, .p_slow, .n_fast, .n_slow, .v_high, .v_low, .d_high, .d_low,
+    .ramp, .arm, .range_1v8,
     .\pstat[0] (pstat[0]), .\pstat[1] (pstat[1]), .\pstat[2] (pstat[2]),
     .\nstat[0] (nstat[0]), .\nstat[1] (nstat[1]), .\nstat[2] (nstat[2]),
-    .\vstat[0] (vstat[0]), .\vstat[1] (vstat[1]), .\vstat[2] (vstat[2])
+    .\vstat[0] (vstat[0]), .\vstat[1] (vstat[1]), .\vstat[2] (vstat[2]),
+    .\dstat[0] (dstat[0]), .\dstat[1] (dstat[1]), .\dstat[2] (dstat[2])
   );
 `else
   slew_encoder dut (.*);
@@ -33,13 +34,17 @@ module tb_slew_encoder;
 
   // Reference model
   // Codes are 0 (fast), 1 (typical) and 2 (slow). A run counts successive readings
-  // on one side of the code.
-  int  model_code [3];
-  int  model_run [3];
-  int  model_side [3];
+  // on one side of the code. Readings count once two ramp periods have been read
+  // after OE rose.
+  localparam int GROUPS = 4;
+  int  model_code [GROUPS];
+  int  model_run [GROUPS];
+  int  model_side [GROUPS];
   bit  model_ramp;
+  int  model_periods;
+  bit  model_arm;
   bit  model_low_once;
-  bit  model_range_1v8;
+  bit  model_qualified;
 
   function automatic int reading(logic fast, logic slow);
     if (fast && !slow) return 0;
@@ -52,7 +57,7 @@ module tb_slew_encoder;
   endfunction
 
   task automatic model_clear_codes();
-    for (int g = 0; g < 3; g++) begin
+    for (int g = 0; g < GROUPS; g++) begin
       model_code[g] = 1;
       model_run[g]  = 0;
       model_side[g] = 0;
@@ -63,19 +68,23 @@ module tb_slew_encoder;
     if (reset !== 1'b0 || !model_active()) model_clear_codes();
     if (!model_active()) begin
       model_ramp      = 1'b0;
+      model_periods   = 0;
+      model_arm       = 1'b0;
       model_low_once  = 1'b0;
-      model_range_1v8 = 1'b0;
+      model_qualified = 1'b0;
     end
   end
 
-  int reading_now [3];
+  int reading_now [GROUPS];
   int side;
+  bit next_arm;
 
   always @(negedge clk) begin
     if (model_active()) begin
-      reading_now = '{reading(p_fast, p_slow), reading(n_fast, n_slow), reading(v_high, v_low)};
-      if (!model_ramp && reset === 1'b0) begin
-        for (int g = 0; g < 3; g++) begin
+      reading_now = '{reading(p_fast, p_slow), reading(n_fast, n_slow), reading(v_high, v_low),
+                      reading(d_high, d_low)};
+      if (!model_ramp && model_arm && reset === 1'b0) begin
+        for (int g = 0; g < GROUPS; g++) begin
           if (reading_now[g] == model_code[g]) begin
             model_run[g] = 0;
           end else begin
@@ -90,8 +99,11 @@ module tb_slew_encoder;
           end
         end
       end
-      model_range_1v8 = !range_3v3 && model_low_once;
-      model_low_once  = !range_3v3;
+      model_qualified = model_arm && !range_3v3 && model_low_once;
+      model_low_once  = model_arm && !range_3v3;
+      next_arm        = model_arm || (model_periods >= 2 && !model_ramp);
+      if (model_ramp && model_periods < 2) model_periods++;
+      model_arm       = next_arm;
       model_ramp      = !model_ramp;
     end
   end
@@ -108,17 +120,19 @@ module tb_slew_encoder;
   endfunction
 
   // Checks
+  // RANGE_1V8 falls with RANGE_3V3 itself, so the model's qualified range is gated here.
   task automatic check(string what);
-    logic [10:0] got, want;
-    got  = {ramp, range_1v8, pstat, nstat, vstat};
-    want = {model_ramp, model_range_1v8, expected_stat(0), expected_stat(1), expected_stat(2)};
+    logic [15:0] got, want;
+    got  = {ramp, arm, range_1v8, pstat, nstat, vstat, dstat};
+    want = {model_ramp, model_arm, model_qualified && range_3v3 === 1'b0,
+            expected_stat(0), expected_stat(1), expected_stat(2), expected_stat(3)};
     checks++;
     if (got !== want) begin
       failures++;
       if (failures <= 20)
-        $display("%t %s: got ramp %b range_1v8 %b stat %b %b %b, expected %b %b %b %b %b",
-                 $realtime, what, got[10], got[9], got[8:6], got[5:3], got[2:0],
-                 want[10], want[9], want[8:6], want[5:3], want[2:0]);
+        $display("%t %s: got ramp %b arm %b range_1v8 %b stat %b %b %b %b, expected %b %b %b %b %b %b %b",
+                 $realtime, what, got[15], got[14], got[13], got[11:9], got[8:6], got[5:3], got[2:0],
+                 want[15], want[14], want[13], want[11:9], want[8:6], want[5:3], want[2:0]);
     end
   endtask
 
@@ -136,6 +150,8 @@ module tb_slew_encoder;
   int reading_p = 1;
   int reading_n = 1;
   int reading_v = 1;
+  int reading_d = 1;
+  logic [11:0] codes;
   always @(negedge clk) if (checking) begin
     #(SETTLE);
     check("edge");
@@ -143,27 +159,33 @@ module tb_slew_encoder;
 
   // Stimulus helpers
   // Flags change after the rising edge, as the comparator latches do.
-  task automatic set_flags(int p, int n, int v);
+  function automatic logic [1:0] flags(int code);
+    return code == 0 ? 2'b10 : code == 2 ? 2'b01 : code == 3 ? 2'b11 : 2'b00;
+  endfunction
+
+  task automatic set_flags(int p, int n, int v, int d);
     @(posedge clk);
     #2;
-    {p_fast, p_slow} = p == 0 ? 2'b10 : p == 2 ? 2'b01 : p == 3 ? 2'b11 : 2'b00;
-    {n_fast, n_slow} = n == 0 ? 2'b10 : n == 2 ? 2'b01 : n == 3 ? 2'b11 : 2'b00;
-    {v_high, v_low}  = v == 0 ? 2'b10 : v == 2 ? 2'b01 : v == 3 ? 2'b11 : 2'b00;
+    {p_fast, p_slow} = flags(p);
+    {n_fast, n_slow} = flags(n);
+    {v_high, v_low}  = flags(v);
+    {d_high, d_low}  = flags(d);
   endtask
 
   // One reading is held across one ramp cycle, from just after a sample edge
-  task automatic hold_reading(int p, int n, int v);
+  task automatic hold_reading(int p, int n, int v, int d);
     while (!(clk === 1'b0 && ramp === 1'b1)) begin
       @(negedge clk);
       #1;
     end
-    set_flags(p, n, v);
+    set_flags(p, n, v, d);
     repeat (2) @(negedge clk);
     #1;
   endtask
 
-  task automatic readings(int count, int p, int n, int v);
-    repeat (count) hold_reading(p, n, v);
+  // D reads opposite to V unless told otherwise, so a group swap shows
+  task automatic readings(int count, int p, int n, int v, int d = -1);
+    repeat (count) hold_reading(p, n, v, d < 0 ? (v == 3 ? 3 : 2 - v) : d);
   endtask
 
   // Asynchronous inputs change in the CLK-high half and are checked before the edge
@@ -184,16 +206,16 @@ module tb_slew_encoder;
   // while VDD ramps. Every output bit is then checked for x and z after RESET falls.
   task automatic reset_test();
     reset = 1'b1; en = 1'b0; oe = 1'b1; pgood = 1'b0; range_3v3 = 1'b1;
-    {p_fast, p_slow, n_fast, n_slow, v_high, v_low} = 6'b0;
+    {p_fast, p_slow, n_fast, n_slow, v_high, v_low, d_high, d_low} = 8'b0;
     #(3 * PERIOD + 3);
     pgood = 1'b1;
     #(3 * PERIOD);
     reset = 1'b0;
     for (int i = 0; i < 24; i++) begin
-      logic [10:0] outputs;
+      logic [15:0] outputs;
       #(PERIOD / 2);
-      outputs = {ramp, range_1v8, pstat, nstat, vstat};
-      for (int b = 0; b < 11; b++)
+      outputs = {ramp, arm, range_1v8, pstat, nstat, vstat, dstat};
+      for (int b = 0; b < 16; b++)
         if ($isunknown(outputs[b])) reset_unknowns++;
     end
   endtask
@@ -229,11 +251,15 @@ module tb_slew_encoder;
     readings(1, 0, 1, 2);
     expect_code(0, 0, "four after the turn");
 
+    expect_code(2, 2, "V low");
+    expect_code(3, 0, "D high");
+
     // Invalid readings count as typical
     readings(4, 3, 3, 3);
     expect_code(0, 1, "invalid P");
     expect_code(1, 1, "invalid N");
     expect_code(2, 1, "invalid V");
+    expect_code(3, 1, "invalid D");
 
     // Overrides
     readings(4, 2, 2, 2);
@@ -251,6 +277,7 @@ module tb_slew_encoder;
     cycles(2);
     `ASYNC(en, 1'b0)
     `ASYNC(pgood, 1'b1)
+    cycles(6);
 
     // Range qualification
     `ASYNC(range_3v3, 1'b0)
@@ -282,11 +309,53 @@ module tb_slew_encoder;
       failures++;
       $display("%t codes not typical when OE rises: %b %b %b", $realtime, pstat, nstat, vstat);
     end
-    cycles(12);
-    if ($isunknown({pstat, nstat, vstat})) begin
+    cycles(16);
+    // A named vector, because Icarus gives $isunknown of a concatenation as 1
+    codes = {pstat, nstat, vstat, dstat};
+    if ($isunknown(codes)) begin
       failures++;
-      $display("%t codes not valid 12 cycles after OE", $realtime);
+      $display("%t codes not valid 16 cycles after OE", $realtime);
     end
+
+    // The first two readings after OE rises are held off
+    `ASYNC(oe, 1'b0)
+    cycles(2);
+    `ASYNC(oe, 1'b1)
+    readings(2, 0, 0, 0, 0);
+    readings(3, 0, 0, 0, 0);
+    expect_code(0, 1, "two held readings and three more");
+    if (pstat !== 3'b011) begin
+      failures++;
+      $display("%t P code moved on a held reading: %b", $realtime, pstat);
+    end
+    readings(1, 0, 0, 0, 0);
+    expect_code(0, 0, "fourth armed reading");
+    expect_code(3, 0, "fourth armed reading, D");
+
+    // RANGE_1V8 qualifies only once armed, and falls with RANGE_3V3 between edges
+    `ASYNC(range_3v3, 1'b1)
+    `ASYNC(oe, 1'b0)
+    `ASYNC(range_3v3, 1'b0)
+    `ASYNC(oe, 1'b1)
+    cycles(3);
+    if (range_1v8 !== 1'b0) begin
+      failures++;
+      $display("%t range_1v8 set before arm", $realtime);
+    end
+    cycles(5);
+    if (range_1v8 !== 1'b1) begin
+      failures++;
+      $display("%t range_1v8 not set once armed", $realtime);
+    end
+    @(negedge clk);
+    #4;
+    range_3v3 = 1'b1;
+    #1;
+    if (range_1v8 !== 1'b0) begin
+      failures++;
+      $display("%t range_1v8 waits for a clock edge to fall", $realtime);
+    end
+    check("range_3v3 between edges");
 
     // Random traffic with a fixed seed
     begin
@@ -297,9 +366,11 @@ module tb_slew_encoder;
         if ($urandom_range(0, 5) == 0) reading_p = $urandom_range(0, 3);
         if ($urandom_range(0, 5) == 0) reading_n = $urandom_range(0, 3);
         if ($urandom_range(0, 5) == 0) reading_v = $urandom_range(0, 3);
-        {p_fast, p_slow} = reading_p == 0 ? 2'b10 : reading_p == 2 ? 2'b01 : reading_p == 3 ? 2'b11 : 2'b00;
-        {n_fast, n_slow} = reading_n == 0 ? 2'b10 : reading_n == 2 ? 2'b01 : reading_n == 3 ? 2'b11 : 2'b00;
-        {v_high, v_low}  = reading_v == 0 ? 2'b10 : reading_v == 2 ? 2'b01 : reading_v == 3 ? 2'b11 : 2'b00;
+        if ($urandom_range(0, 5) == 0) reading_d = $urandom_range(0, 3);
+        {p_fast, p_slow} = flags(reading_p);
+        {n_fast, n_slow} = flags(reading_n);
+        {v_high, v_low}  = flags(reading_v);
+        {d_high, d_low}  = flags(reading_d);
         #1;
         if ($urandom_range(0, 15) == 0) range_3v3 = ~range_3v3;
         if ($urandom_range(0, 40) == 0) en = ~en;
