@@ -60,27 +60,54 @@ def size_power_good():
     print(f"chosen: hold L = {chosen} um, the shortest with every rising trip 170 mV below VDD {VDD_MIN} V\n")
 
 
-# range detector divider
+# range comparator
 
-def unit_resistance(corner, temp):
-    deck = "unit resistor\n" + kit.header(corner, temp) + """xr a 0 0 sky130_fd_pr__res_high_po w=0.35 l=45
-va a 0 1
+RANGE = kit.ROOT / "spice" / "vddio_range_detector.sp"
+LEVEL_SHIFTER = kit.ROOT / "spice" / "level_shifter.sp"
+
+
+def range_run(corner, temp, vdd, tail_length, slope_v_us, start=2.0, stop=3.2):
+    """RANGE_3V3 against a VDDIO ramp: the VDDIO where it rises, and its supply currents at 3.63 V."""
+    ramp_ns = (stop - start) / slope_v_us * 1e3
+    subckts = RANGE.read_text().replace("l=4 nf=1", f"l={tail_length:g} nf=1") + LEVEL_SHIFTER.read_text()
+    deck = "range comparator\n" + kit.header(corner, temp) + f".include {kit.CELLS}\n" + subckts + f"""
+vdd vdd 0 pwl(0 0 20n {vdd})
+vio vio 0 pwl(0 0 20n {start} 200n {start} {200 + ramp_ns}n {stop} {300 + ramp_ns}n {stop} {320 + ramp_ns}n 3.63)
+vref vrefs 0 pwl(0 0 20n 1.2)
+rref vrefs vref 500
+voe oes 0 pwl(0 0 30n 0 30.1n {vdd})
+vclk clks 0 pulse(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)
+vramp ramps 0 pulse(0 {vdd} 50.3n 0.1n 0.1n 19.9n 40n)
+xboe oes 0 0 vdd vdd oe sky130_fd_sc_hd__buf_2
+xbclk clks 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+xbramp ramps 0 0 vdd vdd ramp sky130_fd_sc_hd__buf_2
+xdut clk ramp oe vref vio range vdd vio 0 vddio_range_detector
 .control
-op
-let r = -1/i(va)/1000
-echo "r = $&r"
+tran 0.5n {500 + ramp_ns}n
+meas tran trip find v(vio) when v(range)={vdd / 2} rise=1 from=150n
+meas tran tap_max max v(xdut.tap) from={400 + ramp_ns}n to={500 + ramp_ns}n
+meas tran i_vio avg i(vio) from={400 + ramp_ns}n to={500 + ramp_ns}n
+meas tran i_vdd avg i(vdd) from={400 + ramp_ns}n to={500 + ramp_ns}n
 .endc
 .end
 """
-    return kit.values(kit.run(deck, RUNS / f"res_{corner}"))["r"]
+    found = measures(kit.run(deck, RUNS / f"range_{corner}{temp}_{vdd}_{tail_length}_{slope_v_us}"))
+    return found.get("trip"), found.get("tap_max"), -found.get("i_vio", 0) * 1e6, -found.get("i_vdd", 0) * 1e6
 
 
-def size_range_divider(units=8):
-    print(f"Range divider: res_high_po 0.35/45 um, {units} + {units} units, trip = 2 x VREF = 2.4 V")
-    print(f"{'corner':14s}{'unit kohm':>10s}{'I at 3.3 V':>12s}{'I at 3.63 V':>13s}")
-    for corner, temp, _ in CORNERS[:3]:
-        unit = unit_resistance(corner, temp)
-        print(f"{corner:14s}{unit:10.1f}{3.3 / (2 * units * unit) * 1e3:11.2f}u{3.63 / (2 * units * unit) * 1e3:12.2f}u")
+def size_range_comparator():
+    print("Range comparator: trip on a 0.05 V/us VDDIO ramp and on a 2 V/us ramp (V), "
+          "tap at 3.63 V, VDDIO and VDD current at 3.63 V (uA)")
+    points = [("tt", 27, 1.8), ("ss", 85, 1.62), ("ss", -40, 1.62), ("ff", -40, 1.98), ("ff", 85, 1.98),
+              ("sf", 27, 1.8), ("fs", 27, 1.8)]
+    for tail_length in (4, 8):
+        print(f"tail and load 0.42/{tail_length} um")
+        for corner, temp, vdd in points:
+            slow, tap, i_vio, i_vdd = range_run(corner, temp, vdd, tail_length, 0.05)
+            fast = range_run(corner, temp, vdd, tail_length, 2.0)[0]
+            delay = (fast - slow) / 2.0 * 1e3 if fast and slow else float("nan")
+            print(f"    {corner}{temp:+d} VDD {vdd}: trip {slow:.3f} V, {fast:.3f} V at 2 V/us "
+                  f"({delay:.1f} ns late), tap {tap:.3f} V, {i_vio:.2f} uA VDDIO, {i_vdd:.2f} uA VDD")
     print()
 
 
@@ -138,7 +165,7 @@ def size_strings():
 
 def main():
     size_power_good()
-    size_range_divider()
+    size_range_comparator()
     size_strings()
 
 

@@ -1,11 +1,9 @@
 * VDDIO level detector: ratiometric lvt diode strings, one for each range
-.subckt vddio_level_detector CLK RAMP OE RANGE_3V3 TVH0 TVH1 TVL0 TVL1 V_HIGH V_LOW VDD VDDIO VSS
+.subckt vddio_level_detector CLK RAMP OE ARM RANGE_3V3 PG_IO TVH0 TVH1 TVL0 TVL1 V_HIGH V_LOW VDD VDDIO VSS
 
 * string enables
 XM1P RAMP_N RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
 XM1N RAMP_N RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1
-XM2P OE_N OE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
-XM2N OE_N OE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1
 XM4P RANGE_N RANGE_3V3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
 XM4N RANGE_N RANGE_3V3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1
 XME3P0 EN3_N OE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
@@ -23,12 +21,24 @@ XM6N EN1 EN1_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 XLS3 EN3 EN3_IO EN3_IO_N VDD VDDIO VSS level_shifter
 XLS1 EN1 EN1_IO EN1_IO_N VDD VDDIO VSS level_shifter
 
+* switch gates
+* Each string switch also needs PG_IO, because with VDD absent the level shifters hold
+* whatever state power-up left and a string could draw milliamps into the dead core.
+XMG3P1 SW3_N EN3_IO VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+XMG3P2 SW3_N PG_IO VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+XMG3N1 SW3_N EN3_IO G3_X VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+XMG3N2 G3_X PG_IO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+XMG1P1 SW1_N EN1_IO VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+XMG1P2 SW1_N PG_IO VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+XMG1N1 SW1_N EN1_IO G1_X VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+XMG1N2 G1_X PG_IO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+
 * 3.3 V string
 * Tap at 3 of 11 diodes, 0.9 V at VDDIO 3.3 V. Each diode runs at 0.3 V, deep in weak
 * inversion, so the devices are wide and short (70/0.35 um): 12 uA at tt, enough to settle
 * the tap and its 290 fF within 1% in 28 ns.
 * 20/0.5 um switch: 0.1% of tap error at tt
-XSW3 TOP3 EN3_IO_N VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=15.87 ps=15.87
+XSW3 TOP3 SW3_N VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=15.87 ps=15.87
 XD3_D1 D3_1 D3_1 TOP3 TOP3 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=7 ad=11.6 as=11.6 pd=42.32 ps=42.32
 XD3_D2 D3_2 D3_2 D3_1 D3_1 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=7 ad=11.6 as=11.6 pd=42.32 ps=42.32
 XD3_D3 D3_3 D3_3 D3_2 D3_2 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=7 ad=11.6 as=11.6 pd=42.32 ps=42.32
@@ -51,7 +61,7 @@ XPD3 TAP3 EN3_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 * 1.8 V string
 * Tap at 2 of 4 diodes, 0.9 V at VDDIO 1.8 V. At 0.45 V a 5/0.35 um diode carries 8 uA at tt.
 * 40/0.5 um switch: it sees only 1.62 V of gate drive at the low end
-XSW1 TOP1 EN1_IO_N VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=7.25 as=7.25 pd=26.45 ps=26.45
+XSW1 TOP1 SW1_N VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=7.25 as=7.25 pd=26.45 ps=26.45
 XD1_D1 D1_1 D1_1 TOP1 TOP1 sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XD1_D2 TAP1 TAP1 D1_1 D1_1 sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XD1_D3 D1_3 D1_3 TAP1 TAP1 sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
@@ -70,24 +80,14 @@ XCTAP TAP VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 CwTAP TAP VSS 5f
 
 * strobe
-* The first strobe waits for one RAMP-high period after OE rises (SEEN), at least 28 ns,
-* so that the string has settled.
-XMS1PA S1_X OE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=1.84 ps=1.84
-XMS1PB SEEN SEEN_N S1_X VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=1.84 ps=1.84
-XMS1NA SEEN OE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1
-XMS1NB SEEN SEEN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1
-XMS2PA S2_X RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=1.84 ps=1.84
-XMS2PB SEEN_N SEEN S2_X VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=1.84 ps=1.84
-XMS2NA SEEN_N RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1
-XMS2NB SEEN_N SEEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1
+* ARM rises two readings after OE, so the first strobe comes once the string and the
+* threshold taps have settled.
 XMGP0 STROBE_N CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
 XMGP1 STROBE_N RAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
-XMGP2 STROBE_N OE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
-XMGP3 STROBE_N SEEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
-XMGN0 STROBE_N CLK G_X1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=2.26 ps=2.26
-XMGN1 G_X1 RAMP_N G_X2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=2.26 ps=2.26
-XMGN2 G_X2 OE G_X3 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=2.26 ps=2.26
-XMGN3 G_X3 SEEN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=2.26 ps=2.26
+XMGP2 STROBE_N ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
+XMGN0 STROBE_N CLK G_X1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=1.84 ps=1.84
+XMGN1 G_X1 RAMP_N G_X2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=1.84 ps=1.84
+XMGN2 G_X2 ARM VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=1.84 ps=1.84
 XM3P STROBE STROBE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=2.26 ps=2.26
 XM3N STROBE STROBE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
 * wire load estimate
