@@ -1,4 +1,4 @@
-* Threshold divider: res_high_po string from VREF with its taps for the six comparators
+* Threshold divider: res_high_po string from VREF with the taps for the P, N and V comparators
 .subckt threshold_divider VREF OE TPH0 TPH1 TPL0 TPL1 TNH0 TNH1 TNL0 TNL1 TVH0 TVH1 TVL0 TVL1 VSS
 
 * VREF decoupling
@@ -12,19 +12,20 @@ XMOBN OEB OE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 XMTOP TOP OEB VREF VREF sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=3.87 ps=3.87
 
 * string
-XR0 TOP TVH0 VSS sky130_fd_pr__res_high_po w=1 l=51.8
+* Segment lengths from sizing/divider.py. The P and N pairs are 8 mV apart, the V pairs 12 mV.
+XR0 TOP TVH0 VSS sky130_fd_pr__res_high_po w=1 l=51.83
 XR1 TVH0 TVH1 VSS sky130_fd_pr__res_high_po w=1 l=1.66
 XR2 TVH1 TVL0 VSS sky130_fd_pr__res_high_po w=1 l=14.39
 XR3 TVL0 TVL1 VSS sky130_fd_pr__res_high_po w=1 l=1.66
-XR4 TVL1 TPH0 VSS sky130_fd_pr__res_high_po w=1 l=0.95
-XR5 TPH0 TNH0 VSS sky130_fd_pr__res_high_po w=1 l=1.42
-XR6 TNH0 TPH1 VSS sky130_fd_pr__res_high_po w=1 l=1.42
-XR7 TPH1 TNH1 VSS sky130_fd_pr__res_high_po w=1 l=1.42
-XR8 TNH1 TPL0 VSS sky130_fd_pr__res_high_po w=1 l=29.23
-XR9 TPL0 TNL0 VSS sky130_fd_pr__res_high_po w=1 l=0.95
-XR10 TNL0 TPL1 VSS sky130_fd_pr__res_high_po w=1 l=0.95
-XR11 TPL1 TNL1 VSS sky130_fd_pr__res_high_po w=1 l=0.95
-XR12 TNL1 VSS VSS sky130_fd_pr__res_high_po w=1 l=153.66
+XR4 TVL1 TNH0 VSS sky130_fd_pr__res_high_po w=1 l=6.19
+XR5 TNH0 TNH1 VSS sky130_fd_pr__res_high_po w=1 l=0.72
+XR6 TNH1 TPH0 VSS sky130_fd_pr__res_high_po w=1 l=5.15
+XR7 TPH0 TPH1 VSS sky130_fd_pr__res_high_po w=1 l=0.72
+XR8 TPH1 TNL0 VSS sky130_fd_pr__res_high_po w=1 l=5.43
+XR9 TNL0 TNL1 VSS sky130_fd_pr__res_high_po w=1 l=0.72
+XR10 TNL1 TPL0 VSS sky130_fd_pr__res_high_po w=1 l=3.31
+XR11 TPL0 TPL1 VSS sky130_fd_pr__res_high_po w=1 l=0.72
+XR12 TPL1 VSS VSS sky130_fd_pr__res_high_po w=1 l=168.04
 
 * wire load estimate
 CwP TPH0 VSS 30f
