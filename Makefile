@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: build encoder pattern sim test pytest signoff sizing clean
+.PHONY: build encoder pattern layout sim test pytest signoff sizing crossings clean
 
-build: encoder pattern
+build: encoder pattern layout
 
 encoder: build/encoder/slew_encoder.sp
 
@@ -19,6 +19,12 @@ pattern: build/pattern/link_pattern.inc
 
 build/pattern/link_pattern.inc: benches/link_pattern.py
 	$(PYTHON) benches/link_pattern.py $@
+
+layout: build/gds/p_corner_detector.gds
+
+build/gds/p_corner_detector.gds: layout/corner_detectors.py spice/p_corner_detector.sp \
+                                 spice/n_corner_detector.sp spice/clocked_comparator.sp
+	$(PYTHON) layout/corner_detectors.py build/gds
 
 # main job: the link bench at typical, both ranges
 sim: build
@@ -38,10 +44,28 @@ signoff: build
 test: pytest signoff
 
 sizing:
-	for script in sizing/driver.py sizing/skew_devices.py sizing/divider.py \
-	              sizing/level_shifter.py sizing/vddio_detectors.py; do \
+	for script in sizing/driver.py sizing/skew_devices.py sizing/comparator.py sizing/divider.py \
+	              sizing/level_shifter.py sizing/vddio_detectors.py sizing/output_stage.py; do \
 	    [ -f $$script ] && $(PYTHON) $$script || exit 1; \
 	done
+
+# Each block's shortest bench at the crossings of the specified ranges, outside CI.
+# The logs under build/crossings are read by hand; signoff's verdicts there mean nothing.
+CROSSING_CORNERS := ss_cold_low ff_hot_low ss_hot_low_mim_high ff_cold_high_mim_low
+crossings: build
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	    signoff sim crossings/crossings.toml detector link --corner $$corner --samples 0 \
+	        --at vddio_nom=1.8,3.3 -j $$(nproc) --out build/crossings/$$corner \
+	        > build/crossings/$$corner.log 2>&1 || echo "$$corner: signoff sim failed"; \
+	done
+	signoff sim crossings/crossings.toml link_ripple --corner ss_hot_low \
+	    --at vdd=1.62,vddio_scale=1.1,vddio_nom=1.8 -j $$(nproc) --out build/crossings/ripple_core_low \
+	    > build/crossings/ripple_core_low.log 2>&1 || echo "ripple_core_low: signoff sim failed"
+	signoff sim crossings/crossings.toml link_ripple --corner ff_cold_high \
+	    --at vdd=1.98,vddio_scale=0.9,vddio_nom=1.8 -j $$(nproc) --out build/crossings/ripple_core_high \
+	    > build/crossings/ripple_core_high.log 2>&1 || echo "ripple_core_high: signoff sim failed"
+	grep -h "^\(detector\|link\|link_ripple\) " build/crossings/*.log
 
 clean:
 	rm -rf build

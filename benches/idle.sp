@@ -14,9 +14,9 @@ Rref vref_src vref 500
 * stimulus buffers on a supply of their own, so their current is not counted
 Vlogic logic 0 pwl(0 0 20n {vdd})
 Vclk clk_src 0 pulse(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)
-Vclkgate clk_gate 0 pwl(0 {vdd} 520n {vdd} 520.1n 0)
+Vclkgate clk_gate 0 pwl(0 {vdd} 480n {vdd} 480.1n 0)
 Vreset reset_src 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
-Voe oe_src 0 pwl(0 0 25n 0 25.1n {vdd} 520n {vdd} 520.1n 0)
+Voe oe_src 0 pwl(0 0 25n 0 25.1n {vdd} 480n {vdd} 480.1n 0)
 XGCLK clk_src clk_gate 0 0 logic logic clk sky130_fd_sc_hd__and2_1
 XBRST reset_src 0 0 logic logic reset sky130_fd_sc_hd__buf_2
 XBOE oe_src 0 0 logic logic oe sky130_fd_sc_hd__buf_2
@@ -24,28 +24,30 @@ XBEN 0 0 0 logic logic en sky130_fd_sc_hd__buf_2
 XBDOUT 0 0 0 logic logic dout sky130_fd_sc_hd__buf_2
 
 XDUT dout oe clk en reset vref pad pstat0 pstat1 pstat2 nstat0 nstat1 nstat2
-+ vstat0 vstat1 vstat2 range_1v8 vdd vddio vss culvert_outbuf
++ vstat0 vstat1 vstat2 dstat0 dstat1 dstat2 range_1v8 vdd vddio vss culvert_outbuf
 
 XPINPAD pad load 0 package_signal
 Cload load 0 5p
 
 .save i(vvdd) i(vvio) i(vref)
 .control
-tran 0.1n 900n
+* a 1 ns step limit: the windows are averages over idle stretches, and each edge is
+* still resolved by the truncation-error control
+tran 1n 660n
 
-* detection running, codes settled, ten CLK periods
-meas tran ivdd_on avg i(vvdd) from=300n to=500n
-meas tran ivio_on avg i(vvio) from=300n to=500n
-meas tran iref_on avg i(vref) from=300n to=500n
+* detection running, codes settled, four CLK periods (two readings)
+meas tran ivdd_on avg i(vvdd) from=380n to=460n
+meas tran ivio_on avg i(vvio) from=380n to=460n
+meas tran iref_on avg i(vref) from=380n to=460n
 let bias = -1e6*(ivdd_on+ivio_on+iref_on)
 let vref_current = -1e6*iref_on
 echo "bias_current_ua = $&bias"
 echo "vref_current_ua = $&vref_current"
 
 * disabled, CLK stopped
-meas tran ivdd_off avg i(vvdd) from=800n to=900n
-meas tran ivio_off avg i(vvio) from=800n to=900n
-meas tran iref_off avg i(vref) from=800n to=900n
+meas tran ivdd_off avg i(vvdd) from=600n to=660n
+meas tran ivio_off avg i(vvio) from=600n to=660n
+meas tran iref_off avg i(vref) from=600n to=660n
 let leakage = abs(1e6*(ivdd_off+ivio_off+iref_off))
 echo "disabled_leakage_ua = $&leakage"
 .endc

@@ -71,12 +71,39 @@ def test_invalid_v_reading_counts_in_max_and_min():
     assert result["code_max"] == 3 and result["code_min"] == 0
 
 
+@pytest.mark.parametrize("set_flags, expected", [({}, 1), ({"d_high": True}, 0), ({"d_low": True}, 2),
+                                                  ({"d_high": True, "d_low": True}, 3)])
+def test_core_vdd_code(set_flags, expected):
+    assert detcodes.figures(levels(**set_flags))["code_d"] == expected
+
+
+@pytest.mark.parametrize("others, d_flag", [("slow", "d_high"), ("fast", "d_low")])
+def test_core_vdd_code_stays_out_of_the_figures(others, d_flag):
+    # P, N and V all at one end and D at the other, so a D code that leaked in would move every figure
+    flags = ("p_slow", "n_slow", "v_low") if others == "slow" else ("p_fast", "n_fast", "v_high")
+    result = detcodes.figures(levels(**{name: True for name in flags}, **{d_flag: True}))
+    end = 2 if others == "slow" else 0
+    assert result["code_d"] == 2 - end
+    assert result["code_max"] == end and result["code_min"] == end
+    assert result["typical_count"] == 0
+
+
+def test_typical_count_ignores_core_vdd():
+    result = detcodes.figures(levels(d_low=True))
+    assert result["typical_count"] == 3
+    assert result["code_d"] == 2
+    result = detcodes.figures(levels(p_slow=True, d_high=True, d_low=True))
+    assert result["typical_count"] == 2
+    assert result["code_max"] == 2 and result["code_d"] == 3
+
+
 def test_post_script_prints_codes(tmp_path):
-    write(tmp_path / "detector_flags.txt", levels(p_fast=True, n_slow=True))
+    write(tmp_path / "detector_flags.txt", levels(p_fast=True, n_slow=True, d_low=True))
     run = subprocess.run([sys.executable, str(ROOT / "benches/detector_post.py")], capture_output=True, text=True,
                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert run.returncode == 0, run.stderr
     assert "code_p = 0" in run.stdout and "code_n = 2" in run.stdout and "pn_distinct = 1" in run.stdout
+    assert "code_d = 2" in run.stdout
 
 
 def test_missing_file_fails(tmp_path):
@@ -94,10 +121,11 @@ def test_garbled_line_fails(tmp_path):
         detcodes.read_flags(path)
 
 
-def test_missing_flag_fails(tmp_path):
+@pytest.mark.parametrize("missing", ["v_low", "d_high", "d_low"])
+def test_missing_flag_fails(tmp_path, missing):
     path = tmp_path / "detector_flags.txt"
     found = levels()
-    del found["v_low"]
+    del found[missing]
     write(path, found)
     with pytest.raises(detcodes.FlagError):
         detcodes.read_flags(path)
@@ -110,3 +138,4 @@ def test_garbled_number_fails(tmp_path, garbled):
     path.write_text(path.read_text().replace("p_slow = 2e-05", f"p_slow = {garbled}"))
     with pytest.raises(detcodes.FlagError):
         detcodes.read_flags(path)
+

@@ -122,15 +122,25 @@ def test_status_codes_and_changes():
     wave = {"time": time, "v(reset)": np.where(time < 40e-9, 1.8, 0.0)}
     for name in linkmeas.STATUS:
         wave[name] = np.zeros_like(time)
-    for name in ("v(pstat0)", "v(pstat1)", "v(nstat0)", "v(vstat0)", "v(vstat1)", "v(vstat2)"):
+    for name in ("v(pstat0)", "v(pstat1)", "v(nstat0)", "v(vstat0)", "v(vstat1)", "v(vstat2)",
+                 "v(dstat0)", "v(dstat1)"):
         wave[name][time >= 10e-9] = 1.8
     wave["v(pstat1)"][time >= 200e-9] = 0.0
     wave["v(range_1v8)"][time >= 100e-9] = 1.8
     found = linkmeas.status_figures(wave, 1.8, 300)
-    assert (found["pstat"], found["nstat"], found["vstat"]) == (1, 1, 7)
+    assert (found["pstat"], found["nstat"], found["vstat"], found["dstat"]) == (1, 1, 7, 3)
     assert found["range_1v8"] == 1
     assert found["code_changes_after_reset"] == 2
     assert found["code_changes_in_data"] == 0
+
+
+@pytest.mark.parametrize("count", ["", "sixty-four", "100"])
+def test_post_script_fails_on_a_bad_bit_count(tmp_path, count):
+    (tmp_path / "link_bits.txt").write_text(count + "\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "link_post.py"), str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "bit count" in result.stderr or "no pattern" in result.stderr
 
 
 def test_post_script_fails_without_waveform(tmp_path):
@@ -138,3 +148,118 @@ def test_post_script_fails_without_waveform(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "bit_errors" not in result.stdout
+
+
+# time-interval error at a fixed level
+
+JITTER_BITS = [1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 0]
+
+
+def transitions(bits, first_bit=0):
+    previous = [first_bit] + bits[:-1]
+    return [(index, bit) for index, (bit, before) in enumerate(zip(bits, previous)) if bit != before]
+
+
+def ramps(bits, lag_ns, rise=1.0, fall=1.5, swing=1.8):
+    """A load that crosses swing/2 exactly lag_ns(index, bit) after each bit boundary."""
+    points = [(0.0, 0.0)]
+    for index, bit in transitions(bits):
+        crossing = START + index * UNIT + lag_ns(index, bit) * 1e-9
+        duration = swing / ((rise if bit else fall) * 1e9)
+        before, after = (0.0, swing) if bit else (swing, 0.0)
+        points += [(crossing - duration / 2, before), (crossing + duration / 2, after)]
+    time = np.arange(0, START + (len(bits) + 3) * UNIT, 2e-12)
+    load = np.interp(time, *zip(*points))
+    return {"time": time, "v(load)": load, "v(vio_board)": np.full_like(time, swing)}
+
+
+def jitter(wave, **options):
+    return linkmeas.jitter_figures(wave, JITTER_BITS, START * 1e9, UNIT * 1e9, **options)
+
+
+def test_jitter_known_skew_and_spread():
+    # rising edges 1.0 ns late, falling 1.1 ns, and the falling edge after bit 8 a further 40 ps
+    found = jitter(ramps(JITTER_BITS, lambda index, bit: (1.0 if bit else 1.1) + (0.04 if index == 9 else 0)))
+    # five falling edges, so the 40 ps moves their mean by 8 ps
+    assert found["rise_fall_skew_ps"] == pytest.approx(108, abs=2)
+    assert found["rise_jitter_pp_ps"] == pytest.approx(0, abs=2)
+    assert found["fall_jitter_pp_ps"] == pytest.approx(40, abs=2)
+    assert found["jitter_pp_ps"] == pytest.approx(140, abs=2)
+    assert found["rise_delay_ns"] == pytest.approx(1.0, abs=0.002)
+    assert found["fall_delay_ns"] == pytest.approx(1.108, abs=0.002)
+    assert found["crossings"] == len(transitions(JITTER_BITS))
+    assert found["slew_rise_min_vns"] == pytest.approx(1.0, rel=0.02)
+    assert found["slew_fall_min_vns"] == pytest.approx(1.5, rel=0.02)
+
+
+def test_jitter_worst_in_both_orders():
+    late_rise = jitter(ramps(JITTER_BITS, lambda index, bit: 1.2 if bit else 1.0, rise=1.5, fall=1.0))
+    late_fall = jitter(ramps(JITTER_BITS, lambda index, bit: 1.0 if bit else 1.2))
+    for found in (late_rise, late_fall):
+        assert found["rise_fall_skew_ps"] == pytest.approx(200, abs=2)
+        assert found["jitter_pp_ps"] == pytest.approx(200, abs=2)
+        assert found["slew_min_vns"] == pytest.approx(1.0, rel=0.02)
+        assert found["slew_max_vns"] == pytest.approx(1.5, rel=0.02)
+    assert late_rise["rise_delay_ns"] > late_rise["fall_delay_ns"]
+    assert late_fall["rise_delay_ns"] < late_fall["fall_delay_ns"]
+
+
+def test_jitter_ignores_a_common_delay():
+    near = jitter(ramps(JITTER_BITS, lambda index, bit: 0.5 + 0.03 * (index % 3)))
+    far = jitter(ramps(JITTER_BITS, lambda index, bit: 1.5 + 0.03 * (index % 3)))
+    assert far["jitter_pp_ps"] == pytest.approx(near["jitter_pp_ps"], abs=1)
+    assert near["jitter_pp_ps"] == pytest.approx(60, abs=2)
+    assert far["rise_delay_ns"] - near["rise_delay_ns"] == pytest.approx(1.0, abs=0.002)
+
+
+def test_jitter_at_a_fixed_level():
+    # the same ramps read at 0.9 V of a 1.8 V swing and at 0.45 V: earlier by a quarter of the ramp
+    wave = ramps(JITTER_BITS, lambda index, bit: 1.0, rise=1.0, fall=1.0)
+    middle = jitter(wave)
+    low = jitter(wave, level=0.45)
+    assert middle["rise_delay_ns"] - low["rise_delay_ns"] == pytest.approx(0.45, abs=0.005)
+    assert low["fall_delay_ns"] - middle["fall_delay_ns"] == pytest.approx(0.45, abs=0.005)
+    assert low["rise_fall_skew_ps"] == pytest.approx(900, abs=5)
+
+
+def test_jitter_flipped_bit_fails():
+    wave = ramps(JITTER_BITS, lambda index, bit: 1.0)
+    wrong = list(JITTER_BITS)
+    wrong[4] = 1 - wrong[4]
+    with pytest.raises(linkmeas.WaveError):
+        linkmeas.jitter_figures(wave, wrong, START * 1e9, UNIT * 1e9)
+
+
+def test_jitter_short_run_fails():
+    wave = ramps(JITTER_BITS, lambda index, bit: 1.0)
+    cut = wave["time"] < START + 10 * UNIT
+    with pytest.raises(linkmeas.WaveError):
+        jitter({name: values[cut] for name, values in wave.items()})
+
+
+def test_jitter_missing_column_fails():
+    wave = ramps(JITTER_BITS, lambda index, bit: 1.0)
+    del wave["v(vio_board)"]
+    with pytest.raises(linkmeas.WaveError):
+        jitter(wave)
+
+
+def test_jitter_glitch_fails():
+    wave = ramps(JITTER_BITS, lambda index, bit: 1.0)
+    spike = (wave["time"] > START + 8.3 * UNIT) & (wave["time"] < START + 8.35 * UNIT)
+    wave["v(load)"][spike] = 0.0
+    with pytest.raises(linkmeas.WaveError):
+        jitter(wave)
+
+
+def test_prbs7_patterns():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import link_pattern
+
+    full = link_pattern.pattern(127)
+    assert sum(full) == 64
+    windows = {tuple((full + full)[i:i + 7]) for i in range(127)}
+    assert len(windows) == 127
+    assert link_pattern.pattern(64) == full[:64] == link_pattern.BITS
+    with pytest.raises(ValueError):
+        link_pattern.pattern(100)

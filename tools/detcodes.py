@@ -1,9 +1,9 @@
-"""Detector codes from the six flag levels that the detector bench writes."""
+"""Detector codes from the flag levels that the detector bench writes."""
 import math
 import re
 from pathlib import Path
 
-FLAGS = ("p_fast", "p_slow", "n_fast", "n_slow", "v_high", "v_low")
+FLAGS = ("p_fast", "p_slow", "n_fast", "n_slow", "v_high", "v_low", "d_high", "d_low")
 INVALID = 3
 
 
@@ -58,4 +58,7 @@ def figures(levels):
     result["typical_count"] = sum(value == 1 for value in values)
     valid = codes["code_p"] != INVALID and codes["code_n"] != INVALID
     result["pn_distinct"] = int(valid and codes["code_p"] != codes["code_n"])
+    # Core VDD sets only the pull-down of the 1.8 V voltage legs, so it stays out of the figures above.
+    result["code_d"] = code(flag["d_high"], flag["d_low"])
     return result
+

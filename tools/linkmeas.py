@@ -3,7 +3,7 @@ import numpy as np
 
 REQUIRED = ("time", "v(load)", "v(dout)", "v(vio_board)")
 STATUS = ("v(pstat0)", "v(pstat1)", "v(pstat2)", "v(nstat0)", "v(nstat1)", "v(nstat2)",
-          "v(vstat0)", "v(vstat1)", "v(vstat2)", "v(range_1v8)")
+          "v(vstat0)", "v(vstat1)", "v(vstat2)", "v(dstat0)", "v(dstat1)", "v(dstat2)", "v(range_1v8)")
 
 
 class WaveError(ValueError):
@@ -117,24 +117,30 @@ def link_figures(wave, bits, start_ns, bit_ns):
     errors, height = best
 
     found = edges(time[window], load[window], swing)
-    rise = [slew for kind, slew in found if kind == "rise"]
-    fall = [slew for kind, slew in found if kind == "fall"]
     figures = {
         "bit_errors": errors,
         "eye_height_pct": max(0.0, 100.0 * height / swing),
         "delay_ns": delay * 1e9,
         "edges": len(found),
     }
-    if rise and fall:
-        figures.update({
-            "slew_min_vns": min(rise + fall),
-            "slew_max_vns": max(rise + fall),
-            "slew_rise_min_vns": min(rise),
-            "slew_rise_max_vns": max(rise),
-            "slew_fall_min_vns": min(fall),
-            "slew_fall_max_vns": max(fall),
-        })
+    figures.update(slew_figures(found))
     return figures
+
+
+def slew_figures(found):
+    """Slowest and fastest 20-80% edges, together and per direction; empty without both directions."""
+    rise = [slew for kind, slew in found if kind == "rise"]
+    fall = [slew for kind, slew in found if kind == "fall"]
+    if not rise or not fall:
+        return {}
+    return {
+        "slew_min_vns": min(rise + fall),
+        "slew_max_vns": max(rise + fall),
+        "slew_rise_min_vns": min(rise),
+        "slew_rise_max_vns": max(rise),
+        "slew_fall_min_vns": min(fall),
+        "slew_fall_max_vns": max(fall),
+    }
 
 
 def status_figures(wave, reset_level, start_ns):
@@ -154,7 +160,76 @@ def status_figures(wave, reset_level, start_ns):
         "pstat": last & 7,
         "nstat": (last >> 3) & 7,
         "vstat": (last >> 6) & 7,
-        "range_1v8": (last >> 9) & 1,
+        "dstat": (last >> 9) & 7,
+        "range_1v8": (last >> 12) & 1,
         "code_changes_after_reset": int(np.count_nonzero(np.diff(after))),
         "code_changes_in_data": int(np.count_nonzero(np.diff(data))),
     }
+
+
+def jitter_figures(wave, bits, start_ns, bit_ns, first_bit=0, level=None, column="v(load)"):
+    """Time-interval error at a fixed level over a sent pattern, and the slews under ripple.
+
+    Every change of the sent bits (including one from first_bit, the level
+    before the pattern) must show as exactly one crossing of the fixed level,
+    in order, in the same direction and within half a bit of the others' lag.
+    One more crossing is allowed after the pattern, for the return to idle. A crossing's lag is its time less its
+    bit boundary on the ideal grid, and its error is the lag less the mean lag. The level
+    defaults to half the median of v(vio_board) over the pattern.
+    """
+    missing = [name for name in ("time", column, "v(vio_board)") if name not in wave]
+    if missing:
+        raise WaveError(f"missing columns {missing}")
+    time = wave["time"]
+    load = wave[column]
+    bits = np.asarray(bits, dtype=int)
+    unit = bit_ns * 1e-9
+    start = start_ns * 1e-9
+    stop = start + (len(bits) + 1) * unit
+    if time[-1] < stop:
+        raise WaveError("the run ends before the pattern has settled")
+    window = (time >= start) & (time <= stop)
+    swing = float(np.median(wave["v(vio_board)"][window]))
+    if swing <= 0:
+        raise WaveError("VDDIO is not up during the pattern")
+    if level is None:
+        level = 0.5 * swing
+
+    # bit boundaries where the sent level changes
+    previous = np.concatenate(([first_bit], bits[:-1]))
+    boundaries = np.nonzero(bits != previous)[0]
+    expected = np.where(bits[boundaries] == 1, 1, -1)
+    if boundaries.size < 2:
+        raise WaveError("the pattern has fewer than two transitions")
+
+    times, directions = crossings(time[window], load[window], level)
+    if not boundaries.size <= times.size <= boundaries.size + 1:
+        raise WaveError(f"{times.size} crossings of {level:.3f} V for {boundaries.size} transitions")
+    times, directions = times[:boundaries.size], directions[:boundaries.size]
+    if not np.array_equal(directions, expected):
+        raise WaveError("the crossings do not follow the sent transitions")
+
+    # a crossing half a bit away from the others belongs to another boundary
+    lag = times - (start + boundaries * unit)
+    if np.any(np.abs(lag - np.median(lag)) >= 0.5 * unit):
+        raise WaveError("a crossing lies half a bit or more off its boundary")
+    if not np.any(expected > 0) or not np.any(expected < 0):
+        raise WaveError("the pattern needs rising and falling transitions")
+    error = lag - lag.mean()
+    rising = error[expected > 0]
+    falling = error[expected < 0]
+    figures = {
+        "jitter_pp_ps": float(error.max() - error.min()) * 1e12,
+        "rise_fall_skew_ps": abs(float(rising.mean() - falling.mean())) * 1e12,
+        "rise_jitter_pp_ps": float(rising.max() - rising.min()) * 1e12,
+        "fall_jitter_pp_ps": float(falling.max() - falling.min()) * 1e12,
+        "rise_delay_ns": float(lag[expected > 0].mean()) * 1e9,
+        "fall_delay_ns": float(lag[expected < 0].mean()) * 1e9,
+        "crossings": int(error.size),
+    }
+
+    slews = slew_figures(edges(time[window], load[window], swing))
+    if not slews:
+        raise WaveError("no complete 20-80% edge of each direction")
+    figures.update(slews)
+    return figures
