@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor-level cut, by readers who had only the specification and the plan. Each finding below is a case they worked through by hand. The table gives our fix and the run or test that covers it, or the row of ``signoff/pending`` that still waits for it. Figures come from the schematic and name the ``signoff sim`` run that made them.
+The plan was reviewed twice before and during the first transistor-level cut, by readers who had only the specification and the plan, and the first cut was reviewed again with simulations of its own (third table). Each finding below is a case they worked through by hand. The table gives our fix and the run or test that covers it, or the row of ``signoff/pending`` that still waits for it. Figures come from the schematic and name the ``signoff sim`` run that made them.
 
 First review
 ------------
@@ -19,27 +19,27 @@ First review
      - The skew devices ran at VGS = VDD, so the P and N codes followed core VDD, which the driver never sees. At ss, 85 C, VDD 1.98 V both codes read typical.
      - high
      - Skew inverters and their input buffers run from VREF. The N stack is nfet_01v8, whose current falls with temperature at 1.2 V of gate drive (``sizing/skew_devices.py``). The P stack is pfet_01v8_lvt, whose current is nearly flat with temperature there, so the P side still reads temperature weakly.
-     - Rows code_slow_core_high and code_fast_core_low, met at ss_hot_low (codes 2, 2, 2) and ff_cold_high (0, 0, 0) in both ranges (detector bench). The link at the VDD against VDDIO pairs waits for ``make crossings`` (pending).
+     - Rows code_slow_core_high and code_fast_core_low (detector bench), and the crossed_* rows of the third table (R24) at VDD 1.62 V against VDDIO 1.98 V and the reverse.
    * - R2
      - With the threshold taps swapped both flags set, which the code table read as typical, so the planted fault changed nothing.
      - high
      - The detector bench reads both flags set as code 3, which counts as 0 in code_min and makes pn_distinct 0. The encoder sends typical for it, and its testbench checks that case.
-     - encoder_bench. The planted fault itself is pending.
+     - encoder_bench, and the planted fault comparator_taps_exchanged (the P comparators' tap pairs exchanged), caught by code_typical_mismatch.
    * - R3
      - A string of g5v0d10v5 diodes at a 0.6 V tap settled in microseconds, so V read low at tt and ff_cold_high.
      - high
      - One ratiometric string of pfet_01v8_lvt diodes for each range behind a g5v0d10v5 switch, taps at 0.9 V.
-     - Detector bench prints the tap at the first and last decision. In the 3.3 V range it is within 0.7% at the first decision at every corner, with a speed-up capacitor across the upper diodes. In the 1.8 V range the first decision comes before the range decision has switched the string on (pending).
+     - Detector bench prints the tap at the first and last counted decision. In the 3.3 V range a speed-up capacitor across the upper diodes sets the tap at once. In the 1.8 V range the first decision came before the range decision had switched the string on; every strobe now waits two readings for ARM (R16, R26).
    * - R4
      - In the 1.8 V range the whole data path ran on VDDIO, so 100 mV of ripple gave 310 to 400 ps of jitter.
      - high
      - Leg gating in the VDD domain, then one level shifter and one VDDIO final stage per leg.
-     - model_jitter (pending, the model is not built yet).
+     - Superseded by predriver_1v8 (R12). Own row link_ripple_jitter; model_jitter is pending with the model.
    * - R5
      - VDDIO ripple at 1.05 of nominal toggled VSTAT during data.
      - high
      - Each comparator takes the outer tap while its flag is set, and the encoder steps a code only after four agreeing readings.
-     - encoder_bench covers the filter. The link and model runs with ripple are pending.
+     - encoder_bench covers the filter. Own row ripple_code_changes: link runs at vddio_scale 0.95 and 1.05 with 100 mV of ripple, 1.8 V range, no code change during data. The model runs are pending with the model.
    * - R6
      - The ramp ran only while CLK was low, so duty entered every reading.
      - medium
@@ -48,7 +48,7 @@ First review
    * - R7
      - A long N skew device shifted only half as much as the L = 0.5 um driver between corners.
      - medium
-     - Each skew device is a stack of short devices (four 0.15 um N, two 0.35 um P).
+     - Each skew device is a stack of short devices (now sixteen 2.8/0.15 um N, six levels of three 1/0.35 um P).
      - Row code_distinct, met at sf (P 2, N 0) and fs (P 0, N 2). Rise and fall slews are printed apart by the link bench.
    * - R8
      - The N precharge pulled VREF down by up to 120 mV at the decision edge.
@@ -59,7 +59,7 @@ First review
      - With OE low the range detector read 3.3 V as 1.8 V, so the 1.8 V parts drove when OE rose at 3.3 V.
      - medium
      - The 1.8 V parts come on only after the range detector has read the 1.8 V range in two successive CLK cycles (RANGE_1V8 from the encoder).
-     - The ground_bounce row with an OE step is pending.
+     - Own row oe_step_bounce: OE rises at 3.3 V onto four loads parked high, ff_cold_high.
    * - R10
      - With VDDIO up and VDD at 0 V the level shifters could drive PAD.
      - medium
@@ -91,8 +91,8 @@ Second review
    * - S2
      - In the 1.8 V range at ss_hot_low, the VDDIO-powered level shifter and final stage plus the load's half swing leave no room in the 250 ps jitter budget.
      - high
-     - Not fixed yet. The VDDIO-powered delay has to be measured at ss_hot_low before the path is changed.
-     - Still open and listed (pending).
+     - Fixed by predriver_1v8 (R12): no level shifter or VDDIO final stage in the 1.8 V path.
+     - Own row link_ripple_jitter.
    * - S3
      - Further output stages got the codes but not the qualified range, so they drove at a third of their strength at 1.8 V.
      - medium
@@ -108,3 +108,98 @@ Second review
      - medium
      - Hysteresis of 12 mV at the tap, about 25 mV of VDDIO. The four-reading filter handles the ripple.
      - Row code_typical_vddio_path, 30 mismatch samples after VDDIO arrives from 0.9 and from 1.1 of nominal.
+
+Review of the first transistor-level cut and of the revised plan
+-----------------------------------------------------------------
+
+R12 to R22 come from simulations of the first cut, R23 to R27 from a reading of the revised plan. Figures for the covering rows are in the README results, from the named CI run, on the extracted corner detectors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Jitter in the 1.8 V range: 1135 ps p-p at ss_hot_low with 100 mV of VDDIO ripple (780 ps without, 680 ps of it rise against fall delay), because the level shifter and final stage ran on VDDIO.
+     - high
+     - predriver_1v8: GP pulled down by one g5v0d10v5 NMOS from core logic, GN from a VDD stage, no level shifter; only the 1.8 V parts drive in that range. Rise and fall matched by poly in the pull-up request and one g5v0d10v5 stage on each side.
+     - Own rows link_ripple_jitter (at most 250 ps, ss_hot_low, 1.8 V) and rise_fall_skew (at most 50 ps at every corner). model_jitter stays pending with the model.
+   * - R13
+     - Jitter in the 3.3 V range: 321 ps at ss_hot_low and 280 ps at ff_cold_high with ripple.
+     - high
+     - Rise and fall delay matched through the level shifter (both requests arrive as falling inputs) and gate resistors in place of a slowed final stage.
+     - Own rows link_ripple_jitter (ss_hot_low, 3.3 V) and rise_fall_skew.
+   * - R14
+     - The MIM corner is as large as the gap between thresholds; the locked extremes paired MIM the helpful way.
+     - high
+     - The lock pairs low MIM with ss_hot_low and high MIM with ff_cold_high. P and N re-centred for that pairing, on the extracted ramp nodes.
+     - Locked slew, code and bounce rows at the new corners; the helpful pairing in ``make crossings``.
+   * - R15
+     - VDDIO up, VDD at 0 V: 1.9 mA from VDDIO, 0.6 mA into the dead VDD rail, VREF pulled to 1.03 V.
+     - high
+     - Every VDDIO string and bias switch gated by PG_IO in the VDDIO domain; no level-shifter NMOS hangs on a latch node.
+     - Own rows power_up_vddio_current, power_up_vdd_current and power_up_vref_current, each at most 1 uA in both ranges.
+   * - R16
+     - The first P and N decisions came while the taps were 2 to 8% low, and hysteresis held the false flag.
+     - high
+     - ARM from the encoder holds every strobe off for the first two readings.
+     - Detector rows at the new corners, code_typical_mismatch; the encoder bench checks ARM.
+   * - R17
+     - N skew stack mismatch: ramp sigma 38 mV, samples 5 and 16 read slow.
+     - high
+     - Sixteen 2.8/0.15 um devices in series, sigma near 3.7 mV (``sizing/skew_devices.py``).
+     - code_typical_mismatch, 30 of 30 samples in both ranges on the extracted detectors.
+   * - R18
+     - The P sensing current rises with temperature at ss, so P read typical at both new extremes.
+     - high
+     - No kit PMOS at 1.2 V of drive falls with temperature at ss in saturation (sizing sweep at ss and ff at both temperature ends). The stack is chosen for its corner shift, with a P gap narrower than N's.
+     - code_slow and code_fast at the new extremes, on the extracted detectors.
+   * - R19
+     - Slew margin: slowest edge 0.81 V/ns, ratio 1.58; no ESD or pad bus.
+     - high
+     - Leg split re-centred for 0.95 to 1.35 V/ns. 0.5 ohm of M4 pad bus and a diode pair made of g5v0d10v5 drain junctions, because the kit's diode models stop the transient (pending).
+     - Slew rows and goals; link_ripple prints the slews under ripple.
+   * - R20
+     - Margins printed against the centre of each hysteresis pair.
+     - low
+     - The detector bench prints each margin against the tap that the flag selected for the last decision.
+     - Detector bench output (margin_* figures).
+   * - R21
+     - The range detector's tap reached 1.91 V on 1.8 V gates at VDDIO 3.63 V.
+     - medium
+     - A continuous range comparator on a 17-unit divider tapped at 8 units: 1.69 to 1.71 V at VDDIO 3.63 V.
+     - Own row range_tap_max (at most 1.8 V, ff_cold_high, 3.3 V).
+   * - R22
+     - CI took 218 CPU minutes.
+     - medium
+     - A CPU figure for every bench in ``doc/design_notes.md``.
+     - The CPU total of the last CI run in ``doc/design_notes.md``.
+   * - R23
+     - A target window of 0.9 to 1.45 V/ns has a ratio of 1.61.
+     - high
+     - Design target 0.95 to 1.35 V/ns.
+     - Slew ratio goals.
+   * - R24
+     - With GN on VDD the 1.8 V pull-down ignores VDDIO while VSTAT bins VDDIO.
+     - high
+     - A second vddio_level_detector on VDD gives DSTAT, and in the 1.8 V range the pull-down side of the voltage legs follows DSTAT.
+     - Own rows crossed_low_core_* and crossed_high_core_* (codes, link, slews) and code_d_*; link_ripple at the crossed supplies in ``make crossings``.
+   * - R25
+     - With two held-off readings codes need 12.5 to 13.5 cycles, so data at 12 cycles went out on the typical code.
+     - high
+     - Codes valid within 16 cycles; every bench starts data at 360 ns, after 16 cycles.
+     - Link rows and the OE-step bounce row.
+   * - R26
+     - The hold-off left out the V strobes.
+     - medium
+     - Every strobe (P, N, V, D) waits for ARM.
+     - code_typical_mismatch and code_typical_vddio_path.
+   * - R27
+     - The additions bring CI to about 275 to 290 CPU minutes.
+     - high
+     - Benches run only at their rows' corners; the ripple code-change runs only in the 1.8 V range; the idle bench at a 1 ns step limit; ground_bounce at 50 ps; KLU with a relative pivot threshold of 0.1, without which the extracted detectors made a link run five times slower.
+     - The CPU total of the last CI run in ``doc/design_notes.md``.

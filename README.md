@@ -1,17 +1,21 @@
 # culvert_outbuf
 
-culvert_outbuf is a single-bit SKY130 output buffer for the pixel-data bus of imaging chips. It drives a 5 pF board load through the package at 200 Mb/s from a 1.8 V or a 3.3 V VDDIO, and holds the 20-80% slew rate at the load between 0.8 and 1.6 V/ns at every corner. Instead of sizing the driver for the worst corner, we measure the devices on the die. A P-skew and an N-skew inverter each charge a MIM ramp for one clock period, clocked comparators read each ramp against two thresholds taken from VREF, and a PMOS diode string bins VDDIO within its range. The encoder turns the readings into thermometer codes that switch legs of a segmented g5v0d10v5 driver, so a slow or hot part gets more legs and a fast or cold one fewer.
+culvert_outbuf is a single-bit SKY130 output buffer for the pixel-data bus of imaging chips. It drives a 5 pF board load through the package at 200 Mb/s from a 1.8 V or a 3.3 V VDDIO, and holds the 20-80% slew rate at the load between 0.8 and 1.6 V/ns at every corner. Instead of sizing the driver for the worst corner, we measure the devices on the die. A P-skew and an N-skew stack each move a MIM ramp for one clock period, clocked comparators read each ramp against two thresholds taken from VREF, one PMOS diode string bins VDDIO within its range and a second bins core VDD. The encoder turns the readings into thermometer codes that switch legs of a segmented g5v0d10v5 driver, so a slow or hot part gets more legs and a fast or cold one fewer.
+
+In the 3.3 V range each leg is driven through a level shifter and a VDDIO final stage. In the 1.8 V range only the 1.8 V leg parts drive, from predriver_1v8, which has no level shifter: the pull-up gate is pulled down by one g5v0d10v5 NMOS from core logic, and the pull-down gate swings to core VDD, so the only VDDIO-powered device ahead of a leg is the PMOS that turns its pull-up off. Because that pull-down no longer follows VDDIO, its legs follow the core VDD code (DSTAT) in the 1.8 V range.
 
 ```
- VREF ─ threshold_divider ─┬─ VPH,VPL ─ p_corner_detector ─ p_fast,p_slow ─┐
-  (10 pF MIM on die)       ├─ VNH,VNL ─ n_corner_detector ─ n_fast,n_slow ─┤
-                           └─ VVH,VVL ─ vddio_level_detector ─ v_high,v_low┤
- CLK ──────────────────────────────── (all three detectors) ───────────────┤
- OE, EN, RESET ─────────────────────────────────────────────── slew_encoder
- DOUT ────────── predriver gating (VDD) ◄── PSTAT, NSTAT, VSTAT, RANGE_1V8
-                        │ level_shifter per leg
- VDDIO ─ vddio_range_detector, vddio_power_good ─► final stage (VDDIO) ─ driver_leg x 65 ─ PAD
-        VDD domain (1.8 V core)        │      VDDIO domain (1.8 or 3.3 V)
+ VREF ─ threshold_divider ─┬─ VPH,VPL ─ p_corner_detector ─ p_fast,p_slow ──┐
+  (10 pF MIM on die)       ├─ VNH,VNL ─ n_corner_detector ─ n_fast,n_slow ──┤
+                           └─ VVH,VVL ─┬ vddio_level_detector (VDDIO) ─ v_* ┤
+                                       └ vddio_level_detector (VDD) ─ d_* ──┤
+ CLK ──────────────────────────────── (all four detectors) ─────────────────┤
+ OE, EN, RESET ─────────────────────────────────────────────── slew_encoder ┘
+ DOUT ── output_stage ◄── PSTAT, NSTAT, VSTAT, DSTAT, RANGE_1V8
+          ├─ 3.3 V parts: predriver (VDD gating, level_shifter, VDDIO final stage)
+          └─ 1.8 V parts: predriver_1v8 (VDD gating, one g5v0d10v5 NMOS to GP, GN on VDD)
+                 └─ driver_leg x 12 (segmented g5v0d10v5) ─ 0.5 ohm pad bus ─ PAD
+ VDDIO ─ vddio_range_detector (unclocked), vddio_power_good
 ```
 
 ## Results
@@ -62,13 +66,13 @@ Rows of our own, from the design review: the detector reads slow at ss_hot_low w
 | RESET | in | VDD | Override, high forces the typical code and clears the code filter. EN wins over RESET |
 | VREF | in | analog | 1.2 V from the chip's buffered reference, at most 500 ohm source impedance |
 | PAD | out | VDDIO | To the package signal pin |
-| PSTAT[2:0], NSTAT[2:0], VSTAT[2:0] | out | VDD | Codes, for test and for further output stages |
+| PSTAT[2:0], NSTAT[2:0], VSTAT[2:0], DSTAT[2:0] | out | VDD | Codes (P corner, N corner, VDDIO level, core VDD level), for test and for further output stages |
 | RANGE_1V8 | out | VDD | Qualified 1.8 V range, for further output stages |
 | VDD, VDDIO, VSS | supply | | VSS is the die ground shared by the core and the IO |
 
-Core VDD is 1.62 to 1.98 V and VDDIO is 1.62 to 1.98 V or 2.97 to 3.63 V, each independent of the other, from -40 to 85 C. Codes are valid 12 CLK cycles after RESET falls or OE rises.
+Core VDD is 1.62 to 1.98 V and VDDIO is 1.62 to 1.98 V or 2.97 to 3.63 V, each independent of the other, from -40 to 85 C. Codes are valid within 16 CLK cycles after RESET falls or OE rises: every strobe waits for the first two readings, while the threshold taps settle, and a code then needs four agreeing readings. Every bench starts data after 16 cycles. RANGE_1V8 falls, without waiting for CLK, within 10 ns of VDDIO rising through the range trip (2.58 to 2.60 V).
 
-A further output stage (spice/output_stage.sp) takes the nine code bits and RANGE_1V8 from a culvert_outbuf and needs no detector of its own.
+A further output stage (spice/output_stage.sp) takes the twelve code bits and RANGE_1V8 from a culvert_outbuf and needs no detector of its own.
 
 ## Codes
 
@@ -76,9 +80,9 @@ A further output stage (spice/output_stage.sp) takes the nine code bits and RANG
 |---|---|
 | EN high | 111 |
 | RESET high, EN low | 011 |
-| fast, or VDDIO high | 001 |
-| typical, or VDDIO nominal | 011 |
-| slow, or VDDIO low | 111 |
+| fast, or VDDIO or VDD high | 001 |
+| typical, or VDDIO or VDD nominal | 011 |
+| slow, or VDDIO or VDD low | 111 |
 | both flags set (invalid) | 011 |
 | OE low, or VDDIO power-good low | 000, at once |
 
@@ -89,17 +93,19 @@ A reading comes every two CLK cycles. A code moves one step only after four succ
 | Folder | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit per block. spice/slew_encoder.sp is generated from the RTL by `make build` |
+| layout/ | layout/corner_detectors.py, the gdstk script that draws p_corner_detector and n_corner_detector from their SPICE netlists, and the plot of doc/corner_detectors.png |
 | rtl/ | slew_encoder.sv and the Yosys script that maps it to sky130_fd_sc_hd |
 | sizing/ | The ngspice sweeps (gm/ID, I-V and delay tables) that set the device sizes |
-| benches/ | ngspice decks (link, detector, idle, ground_bounce, power_up), the package fixture and the link pattern |
+| benches/ | ngspice decks (link, link_ripple, detector, idle, ground_bounce, power_up, vddio_ramp), the package fixture and the link pattern |
 | tools/ | The link waveform measurement and the gate-netlist writer |
-| tests/ | pytest tests of the measurement code and the encoder testbench |
+| tests/ | pytest tests of the measurement code, the encoder testbench, and the planted faults (tests/faults/) |
+| crossings/ | The configuration for `make crossings`, outside CI |
 | signoff/ | The sign-off configuration, the locked specification limits and the pending list |
-| doc/ | The design review table and the design notes |
+| doc/ | The design review tables, the design notes and the layout plot |
 
 ## Running it
 
-The project needs the SKY130 PDK under $PDK_ROOT, ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the sign-off command. `signoff` judges every figure against the locked limits of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+The project needs the SKY130 PDK under $PDK_ROOT, ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 with numpy, pytest and gdstk, and `signoff`, the sign-off command. `signoff` judges every figure against the locked limits of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
 The main job, the link bench at typical in both ranges (about 6 minutes):
 
@@ -109,4 +115,4 @@ The tests that CI runs (build from source, pytest, then `signoff run` on each co
 
     make test
 
-`.ci/run` installs what the tests need and calls `make test`. The sizing sweeps run with `make sizing` and write their tables under build/sizing/.
+`.ci/run` installs what the tests need and calls `make test`. The sizing sweeps run with `make sizing` and write their tables under build/sizing/. `make layout` draws the corner detectors into build/gds/ (also part of `make build`), and `make crossings` runs the crossing corners outside CI (see doc/design_notes.md).

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first transistor-level cut, with its cause and the fix. Figures are from the schematic unless stated otherwise.
+Each entry is a failure met while building the design, with its cause and the fix. The first part covers the first transistor-level cut, the second part the cut that closed the corners, mismatch and the revised 1.8 V path. Figures are from the schematic unless stated otherwise, and each names the bench that made it.
 
 ## Driver and output stage
 
@@ -22,11 +22,11 @@ Each entry is a failure met while building the first transistor-level cut, with 
 
 **N precharge too weak.** A 4 um precharge did not fill the N ramp within the reset window. It is 8 um now, still sized to spread its draw over that window so that VREF sees no step.
 
-**Narrow N stack.** The N skew stack of four 0.7 x 0.15 um devices is close to the kit's narrow-width limit, and its mismatch is large. Two of 30 mismatch samples at tt read N slow (samples 5 and 16, both ranges). This is still open and is listed in signoff/pending.
+**Narrow N stack.** The N skew stack of four 0.7 x 0.15 um devices is close to the kit's narrow-width limit, and its mismatch is large. Two of 30 mismatch samples at tt read N slow (samples 5 and 16, both ranges). Fixed in the second cut (sixteen 2.8/0.15 um devices, below).
 
 **Slow 3.3 V tap at sf.** The eleven lvt diodes of the 3.3 V string run at 0.3 V each, deep in weak inversion, and at sf they charged the tap and its 290 fF so slowly that the tap was 38% short at the first decision and still 5% short after 160 ns. In the link bench at sf, 3.3 V, four low readings moved VSTAT to low at 201 ns and back at 361 ns, inside the data. A smaller tap capacitor (6 x 6 um) settled the tap in time, but the comparators' kick then pulled the tap low enough that 8 of 180 mismatch runs read V low, so the 12 x 12 um capacitor stays. A 10 x 10 um MIM capacitor across the upper eight diodes now sets the tap near its final value by capacitive division as soon as the string switch closes. At every corner the 3.3 V tap is within 0.7% at the first decision (detector bench), and the mismatch runs read V nominal again.
 
-**VDDIO tap taken before the 1.8 V string is on.** The 1.8 V string is enabled only once the range detector has read the 1.8 V range, so the level detector's first decision (80 ns in the detector bench) sees the tap at 0.55 V instead of 0.90 V at tt and reads low. The four-reading filter of the encoder discards a single reading, so no code moves, but the first reading is not valid. This is listed in signoff/pending.
+**VDDIO tap taken before the 1.8 V string is on.** The 1.8 V string is enabled only once the range detector has read the 1.8 V range, so the level detector's first decision (80 ns in the detector bench) sees the tap at 0.55 V instead of 0.90 V at tt and reads low. The four-reading filter of the encoder discards a single reading, so no code moves, but the first reading is not valid. Fixed in the second cut: every strobe waits for ARM, two readings after OE.
 
 ## Simulation
 
@@ -35,6 +35,64 @@ Each entry is a failure met while building the first transistor-level cut, with 
 **ngspice redirects.** `let` with a `>` comparison inside `.control` was taken as an output redirect and wrote a file. The decks use `gt` and `lt`.
 
 **Link run time.** The first link deck used a 5 ps step and the default sparse solver, and timed out at 30 minutes. A 0.1 ns print step with the KLU solver (`[spice] options = "klu"` in the configuration) takes it to 37 s per 60 ns of the circuit and about 6 minutes for the whole run.
+
+# Second cut: corners, mismatch and the revised 1.8 V path
+
+## Output stage and 1.8 V path
+
+**Kit diode models stop the transient.** The pad was first given the kit's pd2nw and pw2nd diodes (05v5 and their _esd variants). On a small deck of one diode pair on a pad driven past a rail, ngspice stopped with "timestep too small" at the first forward bias, and the link bench did the same at the first overshoot. The pair is now the drain junctions of a gate-grounded g5v0d10v5 NMOS and a gate-tied g5v0d10v5 PMOS, each drain 231 um2 and 206 um around, like a 150 um2 diode. This is a stand-in for the kit's ESD diode pair, not the pair itself, and is listed in signoff/pending.
+
+**Level shifter current with VDD absent.** With VDD at 0 V both latch nodes of a level shifter float near VDDIO less a threshold, and an output NMOS gated by a latch node drew about 1 uA through the PMOS in every shifter (power_up bench). The shifter has no NMOS on a latch node now; a core-driven 12 um NMOS pulls the output down and overpowers the 4 um PMOS until the latch turns it off.
+
+**Leg-gate edges too fast for the bounce.** With predrivers sized for speed, four buffers bounced VSSIO by 279 mV (1.8 V range) and 157 mV (3.3 V range) at ff_cold_high (ground_bounce bench). In the 1.8 V parts the GP pull-down and GN pull-up are now 0.06 and 0.045 um per um of leg, so the leg gates ramp in 0.2 to 0.25 ns at ff_cold_high; in the 3.3 V parts a poly resistor into each leg gate sets that edge.
+
+**Slowing the 3.3 V final stage itself.** Slowing the 3.3 V final stage to soften the gate edge put its N stack in the rise path and its P stack in the fall path, which spread rise against fall delay over 120 to 200 ps between sf and fs. The stage is fast and balanced again, with the gate resistors setting the edge.
+
+**GN stage in g5v0d10v5 devices.** A g5v0d10v5 GN stage at 1.62 V of gate drive spread the rise against fall delay over 280 ps between the corners. GN never exceeds VDD, so the GN stage is 1.8 V devices. The pull-down request's NMOS stay g5v0d10v5, so that the fall path has one slow g5v0d10v5 stage as the rise path has (GP): with 1.8 V devices there the fall led the rise by 90 to 180 ps more at ss_hot_low than at ff_cold_high.
+
+**Rise against fall across the corners.** A gate delay in the pull-up request grows toward ss_hot_low, but the rise leads the fall at ff_cold_high. The pull-up requests go through poly (0.9 kohm for the 1.8 V parts, 2.7 kohm for the 3.3 V parts), whose delay grows toward ff_cold_high, where res and cap are high, and so centres rise against fall at both ends.
+
+**Decoupling that rang.** The bare 20 pF VDDIO decap rang with the VDDIO and VSSIO pins (365 MHz, Q near 25) for tens of ns, and the rings of successive edges added up in the VSSIO bounce. Half of it sits behind 50 ohm of M4 now.
+
+**VDD pin ringing stopped the simulator.** With the second level detector and the 1.8 V predrivers on core VDD, the die VDD rang against its 1 nH pin at each CLK falling edge, and ngspice stopped with "timestep too small" (link bench, ss_hot_low). 10 pF of MIM between VDD and VSS inside culvert_outbuf damps it.
+
+**VDDIO-side delay of the 1.8 V turn-on path.** The plan allows 0.4 ns of VDDIO-powered delay in the 1.8 V path. The GP pull-up PMOS and the leg together take 0.40 to 0.45 ns at the five corners (sizing/output_stage.py, one attempt). The jitter row, which this budget serves, is met with margin (link_ripple below), so the budget miss stays a note.
+
+## Range, level and power-up
+
+**Range decision too slow and too high for 1.8 V gates.** The clocked range comparator could not let RANGE_1V8 fall within 10 ns of VDDIO passing the trip, and its tap reached 1.91 V on 1.8 V gates at VDDIO 3.63 V. The range comparator is now continuous (two stages, 0.6/0.3 um input pair, tail and load biased from VREF), on a divider of 17 units with the tap at 8: the trip is 2.58 to 2.60 V at every corner and the tap 1.69 to 1.71 V at VDDIO 3.63 V, and the output falls 7 to 10 ns after VDDIO passes the trip on a 2 V/us ramp (sizing/vddio_detectors.py).
+
+**VDDIO strings with VDD absent.** With VDDIO up and VDD at 0 V the first cut drew 1.9 mA from VDDIO. Every VDDIO string and bias switch is now gated in the VDDIO domain by PG_IO from vddio_power_good, so it cannot close while VDD is absent.
+
+**Encoder over its cell budget.** The fourth group (DSTAT), the two-reading hold-off (ARM) and the unclocked range fall bring the encoder to 84 cells against the 80 of the plan. It is left at 84.
+
+## Corner detectors
+
+**No PMOS falls with temperature at ss.** No kit PMOS at 1.2 V of gate drive in saturation has a current that falls with temperature at ss, so the P ramp rises about 20% from -40 to 85 C at ss. The P stack (six levels of three 1/0.35 um pfet_01v8_lvt, each level in its own well) is chosen for its corner shift instead, and the P thresholds are centred for the harmful MIM pairing (sizing/skew_devices.py prints the temperature slope at ss and ff for each candidate).
+
+**N stack mismatch.** Sixteen 2.8/0.15 um devices in series hold the N ramp sigma near 3.7 mV, for about the current of the first cut's four 0.7/0.15 um devices, which gave 38 mV. The P stack's sigma is near 3.2 mV, so three sigma (9.6 mV) is a little above a third of its half gap (9.2 mV); no mismatch sample reads P wrongly.
+
+**Comparator common-mode range.** The nfet_01v8_lvt input pair does not decide below about 0.55 V of input. All taps sit between 0.72 and 0.95 V, but the plan's 0.3 V lower end of the comparator's input range is not met.
+
+**Ramp capacitors sized on the schematic.** On the extracted layout the P ramp at tt was 719.7 mV against 747.7 mV on the schematic, because the wiring added about 23 fF to PRAMP, and P read slow. The ramp MIMs are now sized on the extracted ramp node (sizing/skew_devices.py --ramp-nodes): PRAMP 651 fF, of which 598 fF MIM, 32 fF wiring and 22 fF devices, and NRAMP 1095 fF, of which 1031 fF MIM, 35 fF wiring and 30 fF devices.
+
+**Reset delay set by wiring.** The reset waited for the latches through four 0.42/1 um inverters, whose delay went from 1.7 to 4.7 ns with 5 to 10 fF of wiring on each node, which shortened the N precharge until NRAMP started at 0.42 V at ss_hot_low and N read fast. The delay is now a poly resistor into a 10 x 10 um MIM, 2.7 ns at tt and ff_cold_high and 3.0 ns at ss_hot_low, where wiring is about 4% of the capacitance.
+
+**Comparators slow on extracted wiring.** With the 4/1 um input pair the corner detectors' comparators took up to 5 ns to resolve at ss_hot_low on the extracted latch wiring. They take an 8/0.5 um pair and a 4 um tail, and resolve within 2 ns. The level detectors keep the 4/1 um pair, because the larger pair moved the kick offset far enough to flip a V reading at nominal VDDIO.
+
+**A stale layout simulated.** `signoff sim` does not rerun LVS, so a GDS drawn from an older schematic was simulated with renamed nets. `make build` redraws the layout whenever a detector netlist changes.
+
+## Simulation of the extracted detectors
+
+**KLU on the extracted detectors.** Once the detectors ran from their extracted netlists, a link run at tt took more than 25 CPU minutes for 400 ns, against 4.6 minutes from the schematic, although the detector bench alone only went from 7.9 to 10.6 CPU seconds. Short runs to 60 ns located it: with the coupling capacitors to VDD removed from the extracted netlists, or with the VDD package pin replaced by its resistance, the run was normal again, and so was the sparse solver (about 1.9 times slower than KLU otherwise). KLU's refactorisation reuses its pivot order, and with the default relative pivot threshold of 0.001 it kept pivots that the VDD pin's branch and those small coupling capacitors made poor. With `pivrel=0.1` in `[spice] options` the 60 ns run took 63 CPU seconds, and the 200 ns run 189 CPU seconds extracted against 172 from the schematic. The extraction is left as it is.
+
+**code_distinct in the analog configuration.** signoff/corner_detectors.toml runs the detector bench, which also simulates threshold_divider and the VDDIO detectors, and an analog configuration accepts no block without a layout, so its code_distinct row fails there although P and N read distinct. A bench of the two corner detectors alone, with their taps held by sources, was tried, but the locked row sets vddio_nom, which the corner detectors never see, and signoff rightly refuses a deck that ignores a parameter that its row sets. The row stays in signoff/pending until the divider and the VDDIO detectors are drawn; the same bench in signoff/culvert_outbuf.toml, with the corner detectors extracted, meets code_distinct at sf and fs.
+
+**Ground bounce step limit.** The bounce is a short peak, and its figure depends on the step limit: at ff_cold_high, 3.3 V, 20 ps gave 86.4 mV and 50 ps 81.6 mV (the OE step 82.0 and 82.4 mV), for 14.5 and 11 CPU minutes a run. The bench runs at 50 ps to save CPU, so its figure may read about 5% low against the 150 mV limit.
+
+**A looser charge tolerance.** With `chgtol=1e-13` in place of the default 1e-14 a link run took about 35% less CPU, and the slews and eye did not move, but the timing figures did: at tt, 1.8 V, jitter without ripple went from 43.4 to 65.9 ps and rise against fall from 28.7 to 40.1 ps, and link_ripple at ss_hot_low from 150.1 to 161.5 ps (1.8 V) and 104.2 to 108.9 ps (3.3 V). The rise_fall_skew row has only a few ps of room, so the default stays.
+
+**Code change under ripple at 0.95 of nominal.** The ripple run at vddio_scale 0.95, 1.8 V range, moved VSTAT to low at 561 ns, inside the data, and the rise slew of that run then spread from 0.83 to 1.48 V/ns. The V low flag sets below 1.709 V and clears above 1.733 V, so 1.71 V sits on the trip, and 100 mV p-p of ripple crosses both taps; four low readings in a row then come soon enough. At 1.05 no change came in the 64 bits. Not fixed: it needs hysteresis wider than the ripple at the tap, or trips away from 0.95 and 1.05 of nominal, and both pull against reading low at 0.9 of nominal with margin. The row stays, listed in signoff/pending.
 
 ## Run times against the CPU budget
 
