@@ -60,10 +60,10 @@ crossings: build
 	        > build/crossings/$$corner.log 2>&1 || echo "$$corner: signoff sim failed"; \
 	done
 	signoff sim crossings/crossings.toml link_ripple --corner ss_hot_low \
-	    --at vdd=1.62,vddio_scale=1.1,vddio_nom=1.8 -j $$(nproc) --out build/crossings/ripple_core_low \
+	    --at vdd=1.62 --at vddio_scale=1.1 --at vddio_nom=1.8 -j $$(nproc) --out build/crossings/ripple_core_low \
 	    > build/crossings/ripple_core_low.log 2>&1 || echo "ripple_core_low: signoff sim failed"
 	signoff sim crossings/crossings.toml link_ripple --corner ff_cold_high \
-	    --at vdd=1.98,vddio_scale=0.9,vddio_nom=1.8 -j $$(nproc) --out build/crossings/ripple_core_high \
+	    --at vdd=1.98 --at vddio_scale=0.9 --at vddio_nom=1.8 -j $$(nproc) --out build/crossings/ripple_core_high \
 	    > build/crossings/ripple_core_high.log 2>&1 || echo "ripple_core_high: signoff sim failed"
 	grep -h "^\(detector\|link\|link_ripple\) " build/crossings/*.log
 

@@ -24,6 +24,14 @@ XMDP2 PD_N EN_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.
 * level shift
 XLSU PU_N PU_IO_N PU_IO VDD VDDIO VSS level_shifter
 XLSD PD_N PD_IO_N PD_IO VDD VDDIO VSS level_shifter
+* core-side clamps
+* With VDD absent, PU_N and PD_N float at 0.3 to 1 V after the VDDIO ramp and drain away
+* only by leakage, and the shifter's core-gated output NMOS then conduct against its PMOS:
+* 3.2 uA from VDDIO 600 ns after the ramp at sf, 3.3 V (power_up bench). PG_IOB holds both
+* at 0 V until the core is up, and is low, with these off, whenever it is. Minimum g5v0d10v5,
+* so they add well under 1 fF to the request nodes.
+XMCLU PU_N PG_IOB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1
+XMCLD PD_N PG_IOB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1
 
 * final stage, pull-up gate: GP = not (PU_IO and PG_IO)
 XMP1 GPS PU_IO VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w={wgp} l=0.5 ad={0.29*wgp} as={0.29*wgp} pd={wgp+0.58} ps={wgp+0.58}

@@ -60,6 +60,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 ## Range, level and power-up
 
+**Floating core nodes with VDD absent.** The power_up rows at sf, 3.3 V, read 3.2 uA from VDDIO 600 ns after the VDDIO ramp, falling only as 1/t (1.8 uA at 1 us, 0.5 uA at 3 us; CI run of commit 4cecfef). With VDD at 0 V the core request nodes PU_N and PD_N of the 3.3 V predrivers floated at 0.3 to 1 V after the ramp and drained away only by leakage, so each level shifter's core-gated output NMOS conducted against its PMOS. A minimum g5v0d10v5 NMOS on each request node, gated by PG_IOB, holds them at 0 V while the core is down: 0.71 uA at sf, 3.3 V, and at most 0.23 uA at the other corners (power_up bench, all five corners).
+
 **Range decision too slow and too high for 1.8 V gates.** The clocked range comparator could not let RANGE_1V8 fall within 10 ns of VDDIO passing the trip, and its tap reached 1.91 V on 1.8 V gates at VDDIO 3.63 V. The range comparator is now continuous (two stages, 0.6/0.3 um input pair, tail and load biased from VREF), on a divider of 17 units with the tap at 8: the trip is 2.58 to 2.60 V at every corner and the tap 1.69 to 1.71 V at VDDIO 3.63 V, and the output falls 7 to 10 ns after VDDIO passes the trip on a 2 V/us ramp (sizing/vddio_detectors.py).
 
 **VDDIO strings with VDD absent.** With VDDIO up and VDD at 0 V the first cut drew 1.9 mA from VDDIO. Every VDDIO string and bias switch is now gated in the VDDIO domain by PG_IO from vddio_power_good, so it cannot close while VDD is absent.
