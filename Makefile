@@ -56,15 +56,16 @@ crossings: build
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
 	    signoff sim crossings/crossings.toml detector link --corner $$corner --samples 0 \
-	        --at vddio_nom=1.8,3.3 -j $$(nproc) --out build/crossings/$$corner \
-	        > build/crossings/$$corner.log 2>&1 || echo "$$corner: signoff sim failed"; \
-	done
+	        --at vddio_nom=1.8,3.3 -j 2 --out build/crossings/$$corner \
+	        > build/crossings/$$corner.log 2>&1 || echo "$$corner: signoff sim failed" & \
+	done; \
 	signoff sim crossings/crossings.toml link_ripple --corner ss_hot_low \
-	    --at vdd=1.62 --at vddio_scale=1.1 --at vddio_nom=1.8 -j $$(nproc) --out build/crossings/ripple_core_low \
-	    > build/crossings/ripple_core_low.log 2>&1 || echo "ripple_core_low: signoff sim failed"
+	    --at vdd=1.62 --at vddio_scale=1.1 --at vddio_nom=1.8 -j 1 --out build/crossings/ripple_core_low \
+	    > build/crossings/ripple_core_low.log 2>&1 || echo "ripple_core_low: signoff sim failed" & \
 	signoff sim crossings/crossings.toml link_ripple --corner ff_cold_high \
-	    --at vdd=1.98 --at vddio_scale=0.9 --at vddio_nom=1.8 -j $$(nproc) --out build/crossings/ripple_core_high \
-	    > build/crossings/ripple_core_high.log 2>&1 || echo "ripple_core_high: signoff sim failed"
+	    --at vdd=1.98 --at vddio_scale=0.9 --at vddio_nom=1.8 -j 1 --out build/crossings/ripple_core_high \
+	    > build/crossings/ripple_core_high.log 2>&1 || echo "ripple_core_high: signoff sim failed" & \
+	wait
 	grep -h "^\(detector\|link\|link_ripple\) " build/crossings/*.log
 
 clean:

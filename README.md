@@ -20,40 +20,59 @@ In the 3.3 V range each leg is driven through a level shifter and a VDDIO final 
 
 ## Results
 
-All figures are from the schematic (no layout is extracted yet). They come from one `signoff run signoff/culvert_outbuf.toml` inside `.ci/run` on a clean clone of commit 89d95a8 (2026-12-22, 33 minutes on 8 cores), and the link figures per corner are printed by the link bench in that run. The final verdict of that run was SIGNOFF OPEN, with every miss listed in signoff/pending.
+The figures below come from the `signoff run` inside `.ci/run` on a clean clone of commit 85779f1 (2026-12-23, 36 minutes of wall time and 275 CPU minutes on 8 cores). The two corner detectors are simulated from their extracted layouts (C-only extraction by signoff); every other block is simulated from its schematic with estimated wire loads. The final verdicts were SIGNOFF OPEN for both configurations, with every miss listed in signoff/pending.
 
-The link bench sends the first 64 bits of PRBS7 at 200 Mb/s through the package into 5 pF after RESET and 12 CLK cycles. Codes are the final PSTAT, NSTAT and VSTAT group bits.
+The link bench sends the first 64 bits of PRBS7 at 200 Mb/s through the package into 5 pF, starting 16 CLK cycles after RESET. Codes are the final PSTAT, NSTAT, VSTAT and DSTAT group bits; rise against fall is the difference of the mean DOUT-to-load delays of rising and falling edges at VDDIO/2.
 
-| Corner | VDDIO range | Bit errors | Eye height (% of VDDIO) | Slew, slowest to fastest edge (V/ns) | PSTAT, NSTAT, VSTAT |
-|---|---|---|---|---|---|
-| tt | 1.8 V | 0 | 99.7 | 1.04 to 1.05 | 011, 011, 011 |
-| tt | 3.3 V | 0 | 97.3 | 1.12 to 1.15 | 011, 011, 011 |
-| ss_hot_low | 1.8 V | 0 | 95.6 | 0.81 to 0.89 | 111, 111, 111 |
-| ss_hot_low | 3.3 V | 0 | 94.8 | 1.06 to 1.10 | 111, 111, 111 |
-| ff_cold_high | 1.8 V | 0 | 100.0 | 1.27 to 1.29 | 001, 001, 001 |
-| ff_cold_high | 3.3 V | 0 | 97.3 | 1.14 to 1.17 | 001, 001, 001 |
-| sf | 1.8 V | 0 | 99.8 | 0.97 to 1.02 | 111, 001, 011 |
-| sf | 3.3 V | 0 | 95.0 | 0.98 to 1.27 | 111, 001, 011 |
-| fs | 1.8 V | 0 | 99.6 | 1.00 to 1.09 | 001, 111, 011 |
-| fs | 3.3 V | 0 | 96.1 | 0.95 to 1.29 | 001, 111, 011 |
+| Corner | VDDIO range | Bit errors | Eye height (% of VDDIO) | Slew, slowest to fastest edge (V/ns) | Rise against fall delay (ps) | PSTAT, NSTAT, VSTAT, DSTAT |
+|---|---|---|---|---|---|---|
+| tt | 1.8 V | 0 | 100.0 | 1.12 to 1.16 | 12 | 011, 011, 011, 011 |
+| tt | 3.3 V | 0 | 98.7 | 1.14 to 1.16 | 14 | 011, 011, 011, 011 |
+| ss_hot_low | 1.8 V | 0 | 100.0 | 1.10 to 1.12 | 33 | 111, 111, 111, 111 |
+| ss_hot_low | 3.3 V | 0 | 99.1 | 1.13 to 1.15 | 8 | 111, 111, 111, 111 |
+| ff_cold_high | 1.8 V | 0 | 100.0 | 1.13 to 1.17 | 23 | 001, 001, 001, 001 |
+| ff_cold_high | 3.3 V | 0 | 97.8 | 1.13 to 1.14 | 17 | 001, 001, 001, 001 |
+| sf | 1.8 V | 0 | 100.0 | 1.14 to 1.18 | 10 | 111, 001, 011, 011 |
+| sf | 3.3 V | 0 | 98.7 | 1.14 to 1.15 | 39 | 111, 001, 011, 011 |
+| fs | 1.8 V | 0 | 100.0 | 1.12 to 1.16 | 19 | 001, 111, 011, 011 |
+| fs | 3.3 V | 0 | 98.7 | 1.15 to 1.16 | 23 | 001, 111, 011, 011 |
 
 | Specification row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Slew ratio across corners, 1.8 V range | at most 1.6 | 1.58 | | met |
-| Slew ratio across corners, 3.3 V range | at most 1.6 | 1.36 | | met |
-| Stretch slew ratio | at most 1.4 | 1.58 and 1.36 | | met at 3.3 V, missed at 1.8 V (stretch) |
-| Detector codes, fast | 0 | 0 | ff_cold_high | met |
-| Detector codes, slow | 2 | 2 | ss_hot_low | met |
-| Distinct P and N codes | at least 1 | 1 | sf, fs | met |
-| Typical codes in 30 mismatch samples | 3 | 2 | tt, samples 5 and 16 (N reads slow) | missed, pending |
-| Ground bounce, four buffers | at most 150 mV | 123.9 mV | ff_cold_high, 1.8 V | met |
-| Detector and bias current | at most 200 uA | 87.2 uA | tt, 3.3 V | met |
-| Disabled leakage (stretch) | at most 1 uA | 4.28 uA | ff, 85 C, 3.3 V | missed (stretch) |
+| Slew, 1.8 V range | 0.8 to 1.6 V/ns | 1.10 to 1.18 V/ns | five corners | met |
+| Slew, 3.3 V range | 0.8 to 1.6 V/ns | 1.13 to 1.16 V/ns | five corners | met |
+| Slew ratio across corners | at most 1.6 (stretch 1.4) | 1.07 (1.8 V), 1.03 (3.3 V) | | met, stretch met |
+| Eye height | at least 70% of VDDIO | 97.8 to 100.0 % | ten runs | met |
+| Detector codes, fast and slow | 0 and 2 | 0 at ff_cold_high, 2 at ss_hot_low | both ranges | met |
+| Distinct P and N codes | at least 1 | 1 | sf, fs | met (culvert_outbuf); open in the analog configuration, see below |
+| Typical codes in 30 mismatch samples | 3 | 3 in all 60 runs | tt, both ranges | met |
+| Ground bounce, four buffers | at most 150 mV | 82.4 mV (1.8 V), 94.7 mV (3.3 V) | ff_cold_high | met |
+| Detector and bias current | at most 200 uA | 167.4 uA (1.8 V), 174.6 uA (3.3 V) | tt | met |
+| Disabled leakage (stretch) | at most 1 uA | 7.90 and 8.22 uA | ff, 85 C | missed (stretch) |
 | Encoder testbench and reset test | 0 failures, 0 unknowns | 0, 0 | RTL and gates | met |
 | Model jitter and agreement | 250 ps, 10% | not measured | | the model is not built yet, pending |
 | Encoder flow slack and routing | 0 | not measured | | the flow is not built yet, pending |
 
-Rows of our own, from the design review: the detector reads slow at ss_hot_low with core VDD at 1.98 V and fast at ff_cold_high with core VDD at 1.62 V, reads typical at 40% and 60% CLK duty, and the PAD current with VDD held at 0 V is at most 0.079 uA (limit 1 uA). All of these are met. After VDDIO arrives from 0.9 or 1.1 of nominal, V reads nominal in all 120 mismatch runs, but the row misses on the same N samples as above.
+Rows of our own, from the design reviews:
+
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| link_ripple_jitter, 127-bit PRBS7, 100 mV p-p at 10 MHz on VDDIO | at most 250 ps | 146.2 ps (1.8 V), 106.7 ps (3.3 V) | ss_hot_low | met |
+| rise_fall_skew | at most 50 ps | 8 to 39 ps | five corners, both ranges | met |
+| ripple_code_changes | 0 | 1 at vddio_scale 0.95, 0 at 1.05 | tt, 1.8 V | missed, pending |
+| oe_step_bounce | at most 150 mV | 97.0 mV | ff_cold_high, 3.3 V | met |
+| power_up PAD, VDDIO, VDD-rail and VREF currents, VDD at 0 V | at most 1 uA each | 0.23, 0.71, 0.16 and 0.042 uA at most | five corners, both ranges | met |
+| vddio_ramp: RANGE_1V8 qualifies, falls by 2.7 V, parked leg current | 1, at most 2.7 V, at most 50 uA | 1, 2.60 V, 28.6 uA | ss_hot_low | met |
+| range_tap_max | at most 1.8 V | 1.70 V | ff_cold_high, 3.3 V | met |
+| crossed supplies, VDD 1.62 against VDDIO 1.98 and the reverse | codes, 0 bit errors, slews | ss_hot_low at VDD 1.62 V, VDDIO 1.98 V reads P, N and D slow and V high; ff_cold_high at VDD 1.98 V, VDDIO 1.62 V reads P, N and D fast and V low; 0 bit errors; slews 1.20 to 1.23 and 1.10 to 1.14 V/ns | ss_hot_low, ff_cold_high, 1.8 V | met |
+| code_slow_core_high, code_fast_core_low, code_d_* , code_typical_duty | codes | all as specified | | met |
+| code_typical_vddio_path | 3 | 3 in all 120 runs | tt, 30 samples | met |
+
+The corner detectors (signoff/corner_detectors.toml, kind analog) pass DRC, LVS and extraction: p_corner_detector 6698.5 um2, n_corner_detector 6075.3 um2, with 605 and 558 fF of extracted wiring. Their code_distinct row stays open there, because that configuration also simulates the divider and the VDDIO detectors, which are not drawn yet (signoff/pending). The layout:
+
+![corner detectors](doc/corner_detectors.png)
+
+Both planted faults are caught in that run: the shifted via (LVS) and the exchanged comparator taps (code_typical_mismatch).
 
 ## Ports
 
@@ -107,7 +126,7 @@ A reading comes every two CLK cycles. A code moves one step only after four succ
 
 The project needs the SKY130 PDK under $PDK_ROOT, ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 with numpy, pytest and gdstk, and `signoff`, the sign-off command. `signoff` judges every figure against the locked limits of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
-The main job, the link bench at typical in both ranges (about 6 minutes):
+The main job, the link bench at typical in both ranges (about 8 minutes, each run on one core):
 
     make sim
 

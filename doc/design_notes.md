@@ -98,6 +98,25 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 ## Run times against the CPU budget
 
+The figures of the first cut, at the end, are kept for comparison. The second cut was timed in `.ci/run` on a clean clone of commit 85779f1 on 8 cores: 275 CPU minutes (user and system time of the whole of `.ci/run`) and 36 minutes of wall time. The CPU of each ngspice run was read from /proc every 5 s during that run, so a run shorter than 5 s is counted short.
+
+| Bench | Runs | CPU minutes | Longest run, CPU minutes |
+|---|---|---|---|
+| detector (corner_detectors configuration) | 4 | 0.7 | 0.2 |
+| detector | 198 | 31.0 | 0.4 |
+| detector, planted fault comparator_taps_exchanged | 60 | 7.7 | 0.2 |
+| ground_bounce | 3 | 32.8 | 11.8 |
+| idle | 4 | 22.1 | 5.7 |
+| link | 14 | 129.5 | 11.2 |
+| link_ripple | 2 | 23.8 | 12.5 |
+| power_up | 10 | 6.3 | 0.7 |
+| vddio_ramp | 1 | 6.7 | 6.7 |
+| all ngspice runs | | 260.6 | |
+
+The budget is 200 CPU minutes, and this is over it; the miss is listed in signoff/pending (cpu_budget). The link runs are the bulk: 64 bits need 700 ns of simulated time, of which the first 360 ns only let the codes settle, and that settling (detectors and encoder switching every 10 ns) costs about as much per ns as the data (on the schematic, a run to 400 ns with 4 bits took 278 CPU s, against about 400 s for the whole 700 ns run). What was cut: each bench runs only at its rows' corners; the ripple code-change runs run in the 1.8 V range only; the idle bench runs at a 1 ns step limit and a shorter disabled stretch; ground_bounce runs at 50 ps; KLU takes `pivrel=0.1`, without which the extracted detectors made a link run five times slower. Tried and not taken: a 1 ns step limit in the link (no saving), `chgtol=1e-13` (35% saving, timing figures moved by 10 ps), gear integration (about 10% slower on a 200 ns section). A run alone on the machine took about 20% less CPU than the same run among eight (a 200 ns link section, 155 against 189 CPU s).
+
+First cut:
+
 Timed with `signoff sim signoff/culvert_outbuf.toml BENCH --corner ff_cold_high --at vddio_nom=1.8,3.3 -j 2`, both ranges running side by side, one thread each.
 
 | Bench | CPU for both ranges | CPU a run | Budget a run |
