@@ -137,7 +137,7 @@ R12 to R22 come from simulations of the first cut, R23 to R27 from a reading of 
      - The MIM corner is as large as the gap between thresholds; the locked extremes paired MIM the helpful way.
      - high
      - The lock pairs low MIM with ss_hot_low and high MIM with ff_cold_high. P and N re-centred for that pairing, on the extracted ramp nodes.
-     - Locked slew, code and bounce rows at the new corners; the helpful pairing in ``make crossings``.
+     - Locked slew, code and bounce rows at the new corners; the helpful pairing in ``make crossings``, met in its one run (design notes, Crossings).
    * - R15
      - VDDIO up, VDD at 0 V: 1.9 mA from VDDIO, 0.6 mA into the dead VDD rail, VREF pulled to 1.03 V.
      - high
@@ -187,7 +187,7 @@ R12 to R22 come from simulations of the first cut, R23 to R27 from a reading of 
      - With GN on VDD the 1.8 V pull-down ignores VDDIO while VSTAT bins VDDIO.
      - high
      - A second vddio_level_detector on VDD gives DSTAT, and in the 1.8 V range the pull-down side of the voltage legs follows DSTAT.
-     - Own rows crossed_low_core_* and crossed_high_core_* (codes, link, slews) and code_d_*; link_ripple at the crossed supplies in ``make crossings``.
+     - Own rows crossed_low_core_* and crossed_high_core_* (codes, link, slews) and code_d_*; link_ripple at the crossed supplies in ``make crossings``, met in its one run (123 and 169 ps).
    * - R25
      - With two held-off readings codes need 12.5 to 13.5 cycles, so data at 12 cycles went out on the typical code.
      - high

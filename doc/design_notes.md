@@ -96,6 +96,30 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **Code change under ripple at 0.95 of nominal.** The ripple run at vddio_scale 0.95, 1.8 V range, moved VSTAT to low at 561 ns, inside the data, and the rise slew of that run then spread from 0.83 to 1.48 V/ns. The V low flag sets below 1.709 V and clears above 1.733 V, so 1.71 V sits on the trip, and 100 mV p-p of ripple crosses both taps; four low readings in a row then come soon enough. At 1.05 no change came in the 64 bits. Not fixed: it needs hysteresis wider than the ripple at the tap, or trips away from 0.95 and 1.05 of nominal, and both pull against reading low at 0.9 of nominal with margin. The row stays, listed in signoff/pending.
 
+## Crossings
+
+`make crossings` was run once on commit 85779f1 (schematic, with the corner detectors extracted), outside CI. Every result is below, failures too; signoff's verdicts there mean nothing, the figures were read from the logs under build/crossings. Codes are P, N, V, D with 0 fast or high, 1 typical, 2 slow or low.
+
+| Crossing | Range | Codes | Bit errors | Eye % | Slews V/ns | Rise against fall ps | Jitter ps |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C, low supplies, low MIM (ss_cold_low) | 1.8 V | 2, 2, 2, 2 | 0 | 99.98 | 0.96 to 1.30 | 36 | 61 |
+| ss_cold_low | 3.3 V | 2, 2, 0, 2 | 0 | 93.4 | **0.76** to 0.88 | **158** | 267 |
+| ff, 85 C, low supplies, high MIM (ff_hot_low) | 1.8 V | 0, 1, 2, 2 | 0 | 99.94 | 1.16 to 1.33 | **185** | 194 |
+| ff_hot_low | 3.3 V | 0, 1, 2, 2 | 0 | 99.6 | 1.21 to 1.23 | **102** | 119 |
+| ss_hot_low with high MIM | 1.8 V | 2, 2, 2, 2 | 0 | 99.96 | 1.10 to 1.12 | 15 | 31 |
+| ss_hot_low with high MIM | 3.3 V | 2, 2, 2, 2 | 0 | 99.06 | 1.13 to 1.14 | 40 | 61 |
+| ff_cold_high with low MIM | 1.8 V | 0, 0, 0, 0 | 0 | 99.98 | 1.13 to 1.17 | 13 | 27 |
+| ff_cold_high with low MIM | 3.3 V | 0, 0, 0, 0 | 0 | 98.02 | 1.13 to 1.14 | 28 | 62 |
+| link_ripple, ss_hot_low, VDD 1.62 V, VDDIO 1.98 V | 1.8 V | 2, 2, 0, 2 | 0 | 97.4 | 1.13 to 1.33 | 39 | 123 |
+| link_ripple, ff_cold_high, VDD 1.98 V, VDDIO 1.62 V | 1.8 V | 0, 0, 2, 0 | 0 | 96.8 | 0.97 to 1.28 | 17 | 169 |
+
+The link and detector columns come from the link and detector benches (64 bits, no ripple); the last two rows from link_ripple (127 bits, 100 mV p-p of ripple).
+
+Two failures and one thin margin, not mended yet, listed in signoff/pending (crossings):
+- ss_cold_low, 3.3 V: V reads high at VDDIO 2.97 V. The 3.3 V string's tap read 0.981 V at the last decision against 0.81 V expected from its ratio: at ss and -40 C its eleven lvt diodes in weak inversion are too weak to correct what the speed-up capacitor and the comparators' kick leave on the tap. With V high the driver takes the fewest voltage legs and the slowest edge is 0.76 V/ns, under the 0.8 V/ns limit.
+- ff_hot_low: rise against fall of 185 ps (1.8 V) and 102 ps (3.3 V), the fall leading. P reads fast and N typical there, with N only 7 mV from its fast tap, and V and D read low. The likely cause is that imbalance: the pull-up loses its P legs while the pull-down keeps N's and gains the low-supply legs; no run has checked it yet.
+- ss_cold_low: the N ramp is 2 mV from its slow tap. N reads slow, as it should at ss, but without margin.
+
 ## Run times against the CPU budget
 
 The figures of the first cut, at the end, are kept for comparison. The second cut was timed in `.ci/run` on a clean clone of commit 85779f1 on 8 cores: 275 CPU minutes (user and system time of the whole of `.ci/run`) and 36 minutes of wall time. The CPU of each ngspice run was read from /proc every 5 s during that run, so a run shorter than 5 s is counted short.
