@@ -74,6 +74,8 @@ The corner detectors (signoff/corner_detectors.toml, kind analog) pass DRC, LVS 
 
 Both planted faults are caught in that run: the shifted via (LVS) and the exchanged comparator taps (code_typical_mismatch).
 
+`make crossings`, run once outside CI on the same commit, met every figure at the helpful MIM pairings and with VDD against VDDIO both ways (link_ripple 123 and 169 ps), but found two failures at the temperature crossings with low supplies: at ss and -40 C the 3.3 V range reads VDDIO high at 2.97 V and its slowest edge is 0.76 V/ns, and at ff and 85 C rise against fall reaches 185 ps. Both are listed in signoff/pending, with every figure in doc/design_notes.md.
+
 ## Ports
 
 | Port | Direction | Domain | Function |
