@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: build encoder pattern layout sim test pytest signoff sizing crossings clean
+.PHONY: build encoder pattern layout sim test pytest signoff sizing crossings flow clean
 
 build: encoder pattern layout
 
@@ -20,15 +20,22 @@ pattern: build/pattern/link_pattern.inc
 build/pattern/link_pattern.inc: benches/link_pattern.py
 	$(PYTHON) benches/link_pattern.py $@
 
-layout: build/gds/p_corner_detector.gds
+layout: build/gds/p_corner_detector.gds build/gds/threshold_divider.gds
 
 build/gds/p_corner_detector.gds: layout/corner_detectors.py spice/p_corner_detector.sp \
                                  spice/n_corner_detector.sp spice/clocked_comparator.sp
 	$(PYTHON) layout/corner_detectors.py build/gds
 
+build/gds/threshold_divider.gds: layout/threshold_divider.py layout/corner_detectors.py spice/threshold_divider.sp
+	$(PYTHON) layout/threshold_divider.py build/gds
+
 # main job: the link bench at typical, both ranges
 sim: build
 	signoff sim signoff/culvert_outbuf.toml link --corner tt --at vddio_nom=1.8,3.3
+
+# stock OpenROAD flow on the encoder, in build/encoder_flow
+flow:
+	$(PYTHON) flow/encoder/run.py
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

@@ -44,6 +44,20 @@ Xrange clk ramp oe vref pg_io range_3v3 vdd vddio 0 vddio_range_detector
 Xvlevel clk ramp oe arm range_3v3 pg_io tvh0 tvh1 tvl0 tvl1 v_high v_low vdd vddio 0 vddio_level_detector
 Xdlevel clk ramp oe arm 0 vdd tvh0 tvh1 tvl0 tvl1 d_high d_low vdd vdd 0 vddio_level_detector
 
+* wire load estimate, divider taps to the comparators
+Cwtph0 tph0 0 30f
+Cwtph1 tph1 0 30f
+Cwtpl0 tpl0 0 30f
+Cwtpl1 tpl1 0 30f
+Cwtnh0 tnh0 0 30f
+Cwtnh1 tnh1 0 30f
+Cwtnl0 tnl0 0 30f
+Cwtnl1 tnl1 0 30f
+Cwtvh0 tvh0 0 30f
+Cwtvh1 tvh1 0 30f
+Cwtvl0 tvl0 0 30f
+Cwtvl1 tvl1 0 30f
+
 .control
 save vdd vref oe p_fast p_slow n_fast n_slow v_high v_low d_high d_low xp.pramp xn.nramp xvlevel.tap xdlevel.tap xrange.tap
 + tph0 tph1 tpl0 tpl1 tnh0 tnh1 tnl0 tnl1 tvh0 tvh1 tvl0 tvl1 i(vrefs)

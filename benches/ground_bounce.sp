@@ -72,6 +72,11 @@ if -1000*vss_min gt bounce
 end
 echo "bounce_mv = $&bounce"
 
+* waveforms for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata bounce_wave.txt v(vss) v(load0) v(load1) v(vio_board)
+
 * one further stage, first rising and falling edge, when the run has data edges
 if data_edges gt 0.5
   let v20 = 0.2*vio

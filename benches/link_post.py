@@ -29,7 +29,9 @@ def main(argv):
         wave = linkmeas.read_wave(folder / "link_wave.txt", linkmeas.REQUIRED + linkmeas.STATUS
                                   + ("v(reset)",))
         figures = linkmeas.link_figures(wave, bits, link_pattern.START_NS, link_pattern.BIT_NS)
-        figures.update(linkmeas.jitter_figures(wave, bits, link_pattern.START_NS, link_pattern.BIT_NS))
+        # link_figures has taken the slews over the same window
+        figures.update(linkmeas.jitter_figures(wave, bits, link_pattern.START_NS, link_pattern.BIT_NS,
+                                               slews=False))
         figures.update(linkmeas.status_figures(wave, wave["v(dout)"].max(), link_pattern.START_NS))
     except linkmeas.WaveError as error:
         print(f"link_post: {error}", file=sys.stderr)

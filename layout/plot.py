@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Picture of both corner detector layouts: $PYTHON_EXE layout/plot.py [GDS folder] [PNG]."""
+"""Picture of drawn layouts: $PYTHON_EXE layout/plot.py [GDS folder] [PNG] [CELL ...], by default the corner detectors."""
 
 import sys
 import tempfile
@@ -21,12 +21,13 @@ LAYERS = [((64, 20), 0x8080ff, 0), ((65, 20), 0x00a000, 2), ((65, 44), 0x008080,
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     target = Path(sys.argv[2] if len(sys.argv) > 2 else "doc/corner_detectors.png")
+    cells = sys.argv[3:] or CELLS
 
     # the cells one above the other, each with its name
     layout = db.Layout()
-    top = layout.create_cell("corner_detectors")
+    top = layout.create_cell("plot")
     y = 0.0
-    for name in CELLS:
+    for name in cells:
         part = db.Layout()
         part.read(str(folder / f"{name}.gds"))
         part.clear_layer(part.layer(69, 5))  # port labels would cover the drawing
@@ -36,7 +37,7 @@ def main():
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(-box.left, y - box.top)))
         top.shapes(layout.layer(*TEXT)).insert(db.DText(name, 0, y + 1.5))
         y -= box.height() + SPACE
-    combined = Path(tempfile.mkdtemp()) / "corner_detectors.gds"
+    combined = Path(tempfile.mkdtemp()) / f"{target.stem}.gds"
     layout.write(str(combined))
 
     view = lay.LayoutView()
@@ -54,7 +55,8 @@ def main():
     view.max_hier()
     box = top.dbbox()
     view.zoom_box(db.DBox(box.left - 2, box.bottom - 2, box.right + 2, box.top + 5))
-    view.save_image_with_options(str(target), 1200, 900, 0, 0, 0, db.DBox(), False)
+    height = max(300, min(900, round(1200 * (box.height() + 7) / (box.width() + 4))))
+    view.save_image_with_options(str(target), 1200, height, 0, 0, 0, db.DBox(), False)
     combined.unlink()
     combined.parent.rmdir()
     print(f"wrote {target}")

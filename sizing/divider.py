@@ -28,7 +28,7 @@ HYSTERESIS = {"P": 0.008, "N": 0.008}
 CLEARANCE = 0.2       # extreme corners clear of the gap by this share of it
 # N has margin to spare, so its fast threshold moves up to leave a res_high_po segment above TPL0
 NUDGE = {"NL": 0.010}
-VDDIO_TAPS = {"TVH0": 0.945, "TVH1": 0.933, "TVL0": 0.867, "TVL1": 0.855}
+VDDIO_TAPS = {"TVH0": 0.9572, "TVH1": 0.9492, "TVL0": 0.9025, "TVL1": 0.8945}
 PORTS = ["TPH0", "TPH1", "TPL0", "TPL1", "TNH0", "TNH1", "TNL0", "TNL1", "TVH0", "TVH1", "TVL0", "TVL1"]
 # the bench's last decision
 DECISION = 280e-9

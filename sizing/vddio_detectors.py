@@ -113,54 +113,63 @@ def size_range_comparator():
 
 # level detector strings
 
-def string_lines(count, tap, width, length=0.35):
-    nodes = ["top"] + [f"n{i}" for i in range(1, count)] + ["0"]
-    nodes[count - tap] = "tap"
-    fingers = max(1, round(width / 10))
-    return "\n".join(kit.mos(f"d{i}", nodes[i + 1], nodes[i + 1], nodes[i], nodes[i], "pfet_01v8_lvt",
-                             width, length, fingers) for i in range(count))
+SHEET = 325.0                          # ohm/sq, res_high_po body, w = 1 um
+HEAD = 345.8312 / (1 - 0.001 + 0.1558)  # contact head of one segment
+# range: nominal VDDIO, segments above and below the tap, string resistance (ohm), tap ratio
+# The ratios put the V set trips at 0.965 and 1.035 of nominal against the divider's V taps,
+# with the comparators' kick included (detector bench at tt).
+STRINGS = {"3.3 V": (3.3, 6, 3, 264e3, 0.27461), "1.8 V": (1.8, 3, 3, 180e3, 0.505)}
 
 
-def string_run(corner, temp, vio, count, tap, width, switch, tap_cap_ff=310):
+def segment_length(resistance):
+    return (resistance - HEAD) * (1 - 0.001) / SHEET - 0.247
+
+
+def string_lengths(above, below, total, ratio):
+    return segment_length(total * (1 - ratio) / above), segment_length(total * ratio / below)
+
+
+def string_lines(above, below, total, ratio):
+    upper, lower = string_lengths(above, below, total, ratio)
+    nodes = ["top"] + [f"n{i}" for i in range(1, above + below)] + ["0"]
+    nodes[above] = "tap"
+    return "\n".join(f"XR{i} {nodes[i]} {nodes[i + 1]} 0 sky130_fd_pr__res_high_po w=1 l={upper if i < above else lower:.2f}"
+                     for i in range(above + below))
+
+
+def string_run(corner, temp, vio, above, below, total, ratio, switch, tap_cap_ff):
     """String current and tap error at 28 ns after its switch closes, against the settled tap."""
-    deck = "diode string\n" + kit.header(corner, temp) + string_lines(count, tap, width) + "\n"
+    deck = "resistor string\n" + kit.header(corner, temp) + string_lines(above, below, total, ratio) + "\n"
     deck += kit.mos("sw", "top", "g", "vio", "vio", "pfet_g5v0d10v5", switch, 0.5, max(1, switch // 10)) + "\n"
     deck += f"""vio vio 0 {vio}
 vg g 0 pwl(0 {vio} 10n {vio} 10.2n 0)
 ct tap 0 {tap_cap_ff}f
 .control
-tran 0.05n 600n
+tran 0.05n 300n
 meas tran early find v(tap) at=38n
-meas tran final find v(tap) at=599n
-meas tran current avg i(vio) from=500n to=600n
+meas tran final find v(tap) at=299n
+meas tran current avg i(vio) from=200n to=300n
 .endc
 .end
 """
-    found = measures(kit.run(deck, RUNS / f"string_{count}_{width}_{corner}"))
-    ideal = vio * tap / count
-    return -found["current"] * 1e6, (found["early"] / found["final"] - 1) * 100, (found["final"] / ideal - 1) * 100
+    found = measures(kit.run(deck, RUNS / f"string_{above + below}_{corner}{temp}"))
+    return -found["current"] * 1e6, (found["early"] / found["final"] - 1) * 100, (found["final"] / (vio * ratio) - 1) * 100
 
 
 def size_strings():
-    print("Level strings: pfet_01v8_lvt diodes, L = 0.35 um, tap load 310 fF (MIM, comparators, wire)")
-    print("current (uA) / tap error 28 ns after enable (%) / settled tap against the ideal ratio (%)")
-    for count, tap, nominal, switch, widths in ((11, 3, 3.3, 20, (20, 40, 70)), (4, 2, 1.8, 40, (1, 2, 5))):
-        chosen = None
-        for width in widths:
-            cells = []
-            ok = True
-            for corner, temp, scale in CORNERS:
-                current, early, final = string_run(corner, temp, nominal * scale, count, tap, width, switch)
-                cells.append(f"{corner}: {current:.1f} / {early:+.2f} / {final:+.2f}")
-                if corner == "tt":
-                    ok &= current <= 15 and abs(early) <= 1
-                if corner == "ff_cold_high":
-                    ok &= current >= 1 and abs(early) <= 1
-            print(f"{count} x {width:g}/0.35 um, switch {switch}/0.5 um: " + " | ".join(cells))
-            if ok and chosen is None:
-                chosen = width
-        print(f"chosen for the {nominal} V range: {chosen} um, the narrowest settled within 1% at tt "
-              f"and ff_cold_high with at least 1 uA and at most 15 uA\n")
+    print("Level strings: res_high_po, w = 1 um, tap load 100 fF (MIM, comparators, wire)")
+    print("current (uA) / tap error 28 ns after enable (%) / settled tap against the drawn ratio (%)")
+    for name, (nominal, above, below, total, ratio) in STRINGS.items():
+        switch = 20 if nominal > 2.5 else 40
+        upper, lower = string_lengths(above, below, total, ratio)
+        cells = []
+        for corner, temp, scale in CORNERS:
+            current, early, final = string_run(corner, temp, nominal * scale, above, below, total, ratio, switch, 100)
+            cells.append(f"{corner}: {current:.1f} / {early:+.2f} / {final:+.2f}")
+        print(f"{name}: {above} x {upper:.2f} um above the tap, {below} x {lower:.2f} um below, switch {switch}/0.5 um")
+        for start in range(0, len(cells), 3):
+            print("    " + " | ".join(cells[start:start + 3]))
+    print()
 
 
 def main():

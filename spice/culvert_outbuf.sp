@@ -33,6 +33,19 @@ XCDECV1 VDD DECV sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCDECV2 VDD DECV sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 RDECV DECV VSS sky130_fd_pr__res_generic_m4 w=0.5 l=213
 
+* wire load estimate, divider taps to the comparators
+CwTPH0 TPH0 VSS 30f
+CwTPH1 TPH1 VSS 30f
+CwTPL0 TPL0 VSS 30f
+CwTPL1 TPL1 VSS 30f
+CwTNH0 TNH0 VSS 30f
+CwTNH1 TNH1 VSS 30f
+CwTNL0 TNL0 VSS 30f
+CwTNL1 TNL1 VSS 30f
+CwTVH0 TVH0 VSS 30f
+CwTVH1 TVH1 VSS 30f
+CwTVL0 TVL0 VSS 30f
+CwTVL1 TVL1 VSS 30f
 * wire load estimate
 CwCLK CLK VSS 40f
 * wire load estimate

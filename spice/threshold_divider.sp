@@ -12,12 +12,12 @@ XMOBN OEB OE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 XMTOP TOP OEB VREF VREF sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=3.87 ps=3.87
 
 * string
-* Segment lengths from sizing/divider.py. The P and N pairs are 8 mV apart, the V pairs 12 mV.
-XR0 TOP TVH0 VSS sky130_fd_pr__res_high_po w=1 l=51.83
-XR1 TVH0 TVH1 VSS sky130_fd_pr__res_high_po w=1 l=1.66
-XR2 TVH1 TVL0 VSS sky130_fd_pr__res_high_po w=1 l=14.39
-XR3 TVL0 TVL1 VSS sky130_fd_pr__res_high_po w=1 l=1.66
-XR4 TVL1 TNH0 VSS sky130_fd_pr__res_high_po w=1 l=6.19
+* Segment lengths from sizing/divider.py. Every hysteresis pair is 8 mV apart.
+XR0 TOP TVH0 VSS sky130_fd_pr__res_high_po w=1 l=48.95
+XR1 TVH0 TVH1 VSS sky130_fd_pr__res_high_po w=1 l=0.72
+XR2 TVH1 TVL0 VSS sky130_fd_pr__res_high_po w=1 l=9.84
+XR3 TVL0 TVL1 VSS sky130_fd_pr__res_high_po w=1 l=0.72
+XR4 TVL1 TNH0 VSS sky130_fd_pr__res_high_po w=1 l=15.52
 XR5 TNH0 TNH1 VSS sky130_fd_pr__res_high_po w=1 l=0.72
 XR6 TNH1 TPH0 VSS sky130_fd_pr__res_high_po w=1 l=5.15
 XR7 TPH0 TPH1 VSS sky130_fd_pr__res_high_po w=1 l=0.72
@@ -26,18 +26,4 @@ XR9 TNL0 TNL1 VSS sky130_fd_pr__res_high_po w=1 l=0.72
 XR10 TNL1 TPL0 VSS sky130_fd_pr__res_high_po w=1 l=3.31
 XR11 TPL0 TPL1 VSS sky130_fd_pr__res_high_po w=1 l=0.72
 XR12 TPL1 VSS VSS sky130_fd_pr__res_high_po w=1 l=168.04
-
-* wire load estimate
-CwP TPH0 VSS 30f
-CwQ TPH1 VSS 30f
-CwR TPL0 VSS 30f
-CwS TPL1 VSS 30f
-CwT TNH0 VSS 30f
-CwU TNH1 VSS 30f
-CwV TNL0 VSS 30f
-CwW TNL1 VSS 30f
-CwX TVH0 VSS 30f
-CwY TVH1 VSS 30f
-CwZ TVL0 VSS 30f
-CwA TVL1 VSS 30f
 .ends

@@ -1,4 +1,4 @@
-* VDDIO level detector: ratiometric lvt diode strings, one for each range
+* VDDIO level detector: ratiometric res_high_po strings, one for each range
 .subckt vddio_level_detector CLK RAMP OE ARM RANGE_3V3 PG_IO TVH0 TVH1 TVL0 TVL1 V_HIGH V_LOW VDD VDDIO VSS
 
 * string enables
@@ -34,38 +34,31 @@ XMG1N1 SW1_N EN1_IO G1_X VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0
 XMG1N2 G1_X PG_IO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=1.42 ps=1.42
 
 * 3.3 V string
-* Tap at 3 of 11 diodes, 0.9 V at VDDIO 3.3 V. Each diode runs at 0.3 V, deep in weak
-* inversion, so the devices are wide and short (70/0.35 um): 12 uA at tt, enough to settle
-* the tap and its 290 fF within 1% in 28 ns.
-* 20/0.5 um switch: 0.1% of tap error at tt
+* Poly rather than lvt diodes: at ss and -40 C eleven diodes in weak inversion could not pull
+* the tap back from the comparators' kick, and it read 0.98 V at VDDIO 2.97 V. The ratio (0.2746)
+* is set with the kick included, so the V trips sit at 0.965 and 1.035 of nominal at tt.
+* 12.5 uA at tt.
 XSW3 TOP3 SW3_N VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=15.87 ps=15.87
-XD3_D1 D3_1 D3_1 TOP3 TOP3 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=7 ad=11.6 as=11.6 pd=42.32 ps=42.32
-XD3_D2 D3_2 D3_2 D3_1 D3_1 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=7 ad=11.6 as=11.6 pd=42.32 ps=42.32
-XD3_D3 D3_3 D3_3 D3_2 D3_2 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=7 ad=11.6 as=11.6 pd=42.32 ps=42.32
-XD3_D4 D3_4 D3_4 D3_3 D3_3 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=7 ad=11.6 as=11.6 pd=42.32 ps=42.32
-XD3_D5 D3_5 D3_5 D3_4 D3_4 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=7 ad=11.6 as=11.6 pd=42.32 ps=42.32
-XD3_D6 D3_6 D3_6 D3_5 D3_5 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=7 ad=11.6 as=11.6 pd=42.32 ps=42.32
-XD3_D7 D3_7 D3_7 D3_6 D3_6 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=7 ad=11.6 as=11.6 pd=42.32 ps=42.32
-XD3_D8 TAP3 TAP3 D3_7 D3_7 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=7 ad=11.6 as=11.6 pd=42.32 ps=42.32
-XD3_D9 D3_9 D3_9 TAP3 TAP3 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=7 ad=11.6 as=11.6 pd=42.32 ps=42.32
-XD3_D10 D3_10 D3_10 D3_9 D3_9 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=7 ad=11.6 as=11.6 pd=42.32 ps=42.32
-XD3_D11 VSS VSS D3_10 D3_10 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=7 ad=11.6 as=11.6 pd=42.32 ps=42.32
-* speed-up cap across the upper 8 diodes
-* The diodes alone charged the tap and its 290 fF with 8 to 12 uA, so at sf the tap was still
-* 5% short 160 ns after OE rose. 10 x 10 um against the tap load puts the tap near 0.9 V of
-* 3.3 V as soon as the switch closes, and the diodes only set the last few mV.
-XCUP TOP3 TAP3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* 0.42 um pull-down: takes the tap to 0 V once the string is off
+XR3_1 TOP3 R3_1 VSS sky130_fd_pr__res_high_po w=1 l=96.94
+XR3_2 R3_1 R3_2 VSS sky130_fd_pr__res_high_po w=1 l=96.94
+XR3_3 R3_2 R3_3 VSS sky130_fd_pr__res_high_po w=1 l=96.94
+XR3_4 R3_3 R3_4 VSS sky130_fd_pr__res_high_po w=1 l=96.94
+XR3_5 R3_4 R3_5 VSS sky130_fd_pr__res_high_po w=1 l=96.94
+XR3_6 R3_5 TAP3 VSS sky130_fd_pr__res_high_po w=1 l=96.94
+XR3_7 TAP3 R3_7 VSS sky130_fd_pr__res_high_po w=1 l=73.11
+XR3_8 R3_7 R3_8 VSS sky130_fd_pr__res_high_po w=1 l=73.11
+XR3_9 R3_8 VSS VSS sky130_fd_pr__res_high_po w=1 l=73.11
 XPD3 TAP3 EN3_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1
 
 * 1.8 V string
-* Tap at 2 of 4 diodes, 0.9 V at VDDIO 1.8 V. At 0.45 V a 5/0.35 um diode carries 8 uA at tt.
-* 40/0.5 um switch: it sees only 1.62 V of gate drive at the low end
+* Ratio 0.505, 10 uA at tt
 XSW1 TOP1 SW1_N VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=7.25 as=7.25 pd=26.45 ps=26.45
-XD1_D1 D1_1 D1_1 TOP1 TOP1 sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XD1_D2 TAP1 TAP1 D1_1 D1_1 sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XD1_D3 D1_3 D1_3 TAP1 TAP1 sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XD1_D4 VSS VSS D1_3 D1_3 sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XR1_1 TOP1 R1_1 VSS sky130_fd_pr__res_high_po w=1 l=90.13
+XR1_2 R1_1 R1_2 VSS sky130_fd_pr__res_high_po w=1 l=90.13
+XR1_3 R1_2 TAP1 VSS sky130_fd_pr__res_high_po w=1 l=90.13
+XR1_4 TAP1 R1_4 VSS sky130_fd_pr__res_high_po w=1 l=91.97
+XR1_5 R1_4 R1_5 VSS sky130_fd_pr__res_high_po w=1 l=91.97
+XR1_6 R1_5 VSS VSS sky130_fd_pr__res_high_po w=1 l=91.97
 XPD1 TAP1 EN1_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1
 
 * tap select
@@ -73,8 +66,9 @@ XTG3N TAP RANGE_3V3 TAP3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 XTG3P TAP RANGE_N TAP3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XTG1N TAP RANGE_N TAP1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XTG1P TAP RANGE_3V3 TAP1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-* Each comparator kicks its inputs down at the strobe, and 290 fF here keeps that kick small.
-* At 6 x 6 um the kick made some mismatch samples read V low in the 1.8 V range.
+* Each comparator kicks its inputs down at the strobe, and the threshold side kicks about as
+* hard. 290 fF roughly balances the two at tt: with the poly strings a 6 x 6 um cap moved the
+* V low trip up by more than 70 mV of VDDIO, and 17 x 17 um moved it down by 36 mV.
 XCTAP TAP VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * wire load estimate
 CwTAP TAP VSS 5f

@@ -139,3 +139,60 @@ def test_garbled_number_fails(tmp_path, garbled):
     with pytest.raises(detcodes.FlagError):
         detcodes.read_flags(path)
 
+
+
+# P and N flags alone, for the corner_detectors bench
+
+def pn_levels(**set_flags):
+    return {"vdd": 1.8, **{name: HIGH if set_flags.get(name) else LOW for name in detcodes.PN_FLAGS}}
+
+
+def run_pn_post(folder):
+    return subprocess.run([sys.executable, str(ROOT / "benches/corner_detectors_post.py")], capture_output=True,
+                          text=True, env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+
+
+def test_pn_codes():
+    assert detcodes.pn_figures(pn_levels(p_slow=True, n_fast=True)) == {"code_p": 2, "code_n": 0, "pn_distinct": 1}
+    assert detcodes.pn_figures(pn_levels()) == {"code_p": 1, "code_n": 1, "pn_distinct": 0}
+
+
+def test_pn_codes_agree_with_all_flags():
+    for bits in range(16):
+        set_flags = {name: bool(bits >> index & 1) for index, name in enumerate(detcodes.PN_FLAGS)}
+        everything = detcodes.figures(levels(**set_flags))
+        assert detcodes.pn_figures(pn_levels(**set_flags)) == {
+            name: everything[name] for name in ("code_p", "code_n", "pn_distinct")}
+
+
+def test_pn_post_prints_codes(tmp_path):
+    write(tmp_path / "corner_flags.txt", pn_levels(p_fast=True, n_slow=True))
+    run = run_pn_post(tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.split("\n")[:3] == ["code_p = 0", "code_n = 2", "pn_distinct = 1"]
+
+
+def test_pn_post_fails_without_file(tmp_path):
+    run = run_pn_post(tmp_path)
+    assert run.returncode != 0
+    assert run.stdout == ""
+
+
+@pytest.mark.parametrize("missing", ["vdd", "p_fast", "n_slow"])
+def test_pn_missing_flag_fails(tmp_path, missing):
+    found = pn_levels()
+    del found[missing]
+    write(tmp_path / "corner_flags.txt", found)
+    assert run_pn_post(tmp_path).returncode != 0
+    with pytest.raises(detcodes.FlagError):
+        detcodes.read_levels(tmp_path / "corner_flags.txt", detcodes.PN_FLAGS)
+
+
+@pytest.mark.parametrize("garbled", ["n_fast: 2e-05", "n_fast = 1.2.3", "n_fast = nan"])
+def test_pn_garbled_flag_fails(tmp_path, garbled):
+    path = tmp_path / "corner_flags.txt"
+    write(path, pn_levels())
+    path.write_text(path.read_text().replace("n_fast = 2e-05", garbled))
+    assert run_pn_post(tmp_path).returncode != 0
+    with pytest.raises(detcodes.FlagError):
+        detcodes.read_levels(path, detcodes.PN_FLAGS)

@@ -192,6 +192,23 @@ def test_jitter_known_skew_and_spread():
     assert found["slew_fall_min_vns"] == pytest.approx(1.5, rel=0.02)
 
 
+def test_interval_errors_per_crossing():
+    # every crossing 1.0 ns late except the rising edge after bit 6, 60 ps later still
+    wave = ramps(JITTER_BITS, lambda index, bit: 1.0 + (0.06 if index == 6 else 0))
+    error, expected, lag, _, _ = linkmeas.interval_errors(wave, JITTER_BITS, START * 1e9, UNIT * 1e9)
+    count = len(transitions(JITTER_BITS))
+    assert error.size == count and abs(error.sum()) < 1e-15
+    late = [position for position, (index, _) in enumerate(transitions(JITTER_BITS)) if index == 6][0]
+    assert error[late] == pytest.approx(0.06e-9 * (count - 1) / count, abs=2e-12)
+    assert expected[late] == 1
+    assert np.all(np.abs(np.delete(error, late) + 0.06e-9 / count) < 2e-12)
+
+
+def test_jitter_without_slews():
+    found = jitter(ramps(JITTER_BITS, lambda index, bit: 1.0), slews=False)
+    assert "slew_min_vns" not in found and found["jitter_pp_ps"] == pytest.approx(0, abs=2)
+
+
 def test_jitter_worst_in_both_orders():
     late_rise = jitter(ramps(JITTER_BITS, lambda index, bit: 1.2 if bit else 1.0, rise=1.5, fall=1.0))
     late_fall = jitter(ramps(JITTER_BITS, lambda index, bit: 1.0 if bit else 1.2))

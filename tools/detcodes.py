@@ -12,27 +12,7 @@ class FlagError(ValueError):
 
 
 def read_flags(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FlagError(f"{path}: missing")
-    levels = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        try:
-            value = float(match.group(2))
-        except (AttributeError, ValueError):
-            value = math.nan
-        if not math.isfinite(value):
-            raise FlagError(f"{path}: cannot read {line!r}")
-        levels[match.group(1)] = value
-    missing = [name for name in ("vdd",) + FLAGS if name not in levels]
-    if missing:
-        raise FlagError(f"{path}: no {', '.join(missing)}")
-    if levels["vdd"] <= 0:
-        raise FlagError(f"{path}: VDD is {levels['vdd']}")
-    return levels
+    return read_levels(path, FLAGS)
 
 
 def code(fast, slow):
@@ -62,3 +42,40 @@ def figures(levels):
     result["code_d"] = code(flag["d_high"], flag["d_low"])
     return result
 
+
+PN_FLAGS = ("p_fast", "p_slow", "n_fast", "n_slow")
+
+
+def read_levels(path, names):
+    """Levels of the named flags, and VDD, from a file of 'name = value' lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlagError(f"{path}: missing")
+    levels = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        try:
+            value = float(match.group(2))
+        except (AttributeError, ValueError):
+            value = math.nan
+        if not math.isfinite(value):
+            raise FlagError(f"{path}: cannot read {line!r}")
+        levels[match.group(1)] = value
+    missing = [name for name in ("vdd",) + tuple(names) if name not in levels]
+    if missing:
+        raise FlagError(f"{path}: no {', '.join(missing)}")
+    if levels["vdd"] <= 0:
+        raise FlagError(f"{path}: VDD is {levels['vdd']}")
+    return levels
+
+
+def pn_figures(levels):
+    """code_p, code_n and pn_distinct from the P and N flags alone, by the rules of figures()."""
+    half = levels["vdd"] / 2
+    flag = {name: levels[name] > half for name in PN_FLAGS}
+    result = {"code_p": code(flag["p_fast"], flag["p_slow"]), "code_n": code(flag["n_fast"], flag["n_slow"])}
+    valid = INVALID not in result.values()
+    result["pn_distinct"] = int(valid and result["code_p"] != result["code_n"])
+    return result

@@ -167,8 +167,32 @@ def status_figures(wave, reset_level, start_ns):
     }
 
 
-def jitter_figures(wave, bits, start_ns, bit_ns, first_bit=0, level=None, column="v(load)"):
-    """Time-interval error at a fixed level over a sent pattern, and the slews under ripple.
+def jitter_figures(wave, bits, start_ns, bit_ns, first_bit=0, level=None, column="v(load)", slews=True):
+    """Peak-to-peak time-interval error, rise against fall, and (unless slews is False) the slews."""
+    error, expected, lag, window, swing = interval_errors(wave, bits, start_ns, bit_ns, first_bit, level, column)
+    rising = error[expected > 0]
+    falling = error[expected < 0]
+    figures = {
+        "jitter_pp_ps": float(error.max() - error.min()) * 1e12,
+        "rise_fall_skew_ps": abs(float(rising.mean() - falling.mean())) * 1e12,
+        "rise_jitter_pp_ps": float(rising.max() - rising.min()) * 1e12,
+        "fall_jitter_pp_ps": float(falling.max() - falling.min()) * 1e12,
+        "rise_delay_ns": float(lag[expected > 0].mean()) * 1e9,
+        "fall_delay_ns": float(lag[expected < 0].mean()) * 1e9,
+        "crossings": int(error.size),
+    }
+    if not slews:
+        return figures
+
+    found = slew_figures(edges(wave["time"][window], wave[column][window], swing))
+    if not found:
+        raise WaveError("no complete 20-80% edge of each direction")
+    figures.update(found)
+    return figures
+
+
+def interval_errors(wave, bits, start_ns, bit_ns, first_bit=0, level=None, column="v(load)"):
+    """Time-interval error of every crossing of a fixed level over a sent pattern.
 
     Every change of the sent bits (including one from first_bit, the level
     before the pattern) must show as exactly one crossing of the fixed level,
@@ -215,21 +239,4 @@ def jitter_figures(wave, bits, start_ns, bit_ns, first_bit=0, level=None, column
         raise WaveError("a crossing lies half a bit or more off its boundary")
     if not np.any(expected > 0) or not np.any(expected < 0):
         raise WaveError("the pattern needs rising and falling transitions")
-    error = lag - lag.mean()
-    rising = error[expected > 0]
-    falling = error[expected < 0]
-    figures = {
-        "jitter_pp_ps": float(error.max() - error.min()) * 1e12,
-        "rise_fall_skew_ps": abs(float(rising.mean() - falling.mean())) * 1e12,
-        "rise_jitter_pp_ps": float(rising.max() - rising.min()) * 1e12,
-        "fall_jitter_pp_ps": float(falling.max() - falling.min()) * 1e12,
-        "rise_delay_ns": float(lag[expected > 0].mean()) * 1e9,
-        "fall_delay_ns": float(lag[expected < 0].mean()) * 1e9,
-        "crossings": int(error.size),
-    }
-
-    slews = slew_figures(edges(time[window], load[window], swing))
-    if not slews:
-        raise WaveError("no complete 20-80% edge of each direction")
-    figures.update(slews)
-    return figures
+    return lag - lag.mean(), expected, lag, window, swing

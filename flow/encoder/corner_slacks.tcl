@@ -1,0 +1,5 @@
+# Worst slack at each corner, into the final metrics
+foreach corner $::env(CORNERS) {
+  utl::metric_float "timing__setup__ws__corner:$corner" [worst_slack -corner $corner -max]
+  utl::metric_float "timing__hold__ws__corner:$corner" [worst_slack -corner $corner -min]
+}

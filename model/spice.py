@@ -1,0 +1,106 @@
+"""ngspice runs of the model: decks from signoff's header and netlist, and their results."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_cell(name):
+    """One subcircuit of the kit's sky130_fd_sc_hd SPICE library, as text."""
+    library = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read the standard cells: {error}") from error
+    match = re.search(rf"^\.subckt {re.escape(name)}\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise SimulationError(f"{name} is not in {library}")
+    return match.group(0)
+
+
+def environment():
+    """Paths and corner settings that signoff passes to a command bench."""
+    # SPICE_USERINIT_DIR holds signoff's ngspice start-up file (ngbehavior, model checks, threads),
+    # without which the kit's models read differently
+    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDIO_NOM",
+              "SIGNOFF_VDDIO_SCALE", "SPICE_USERINIT_DIR")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not set: {', '.join(missing)}")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vddio_nom": float(os.environ["SIGNOFF_VDDIO_NOM"]),
+        "vddio_scale": float(os.environ["SIGNOFF_VDDIO_SCALE"]),
+    }
+
+
+def run(name, body, env, cells=("sky130_fd_sc_hd__buf_2",)):
+    """Write NAME.sp from the header, the netlist, kit cells and BODY; run it in the run folder."""
+    folder = Path(env["folder"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        header = env["header"].read_text()
+        netlist = env["netlist"].read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read signoff's deck parts: {error}") from error
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([f"{name}: output_stage model characterisation", header, netlist]
+                              + [kit_cell(cell) for cell in cells] + [body, ".end", ""]))
+    log = folder / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
+                            capture_output=True, text=True, timeout=1800)
+    text = log.read_text() if log.is_file() else ""
+    failed = re.search(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|timestep too small|aborted|interrupted",
+                       text, re.M | re.I)
+    if result.returncode != 0 or failed:
+        tail = "\n".join(text.splitlines()[-20:]) or result.stderr[-2000:]
+        raise SimulationError(f"{name}: ngspice failed\n{tail}")
+    return folder
+
+
+def read_columns(path, required):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"cannot read {path}: {error}") from error
+    if not names or names[0] != "time" or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: garbled header")
+    missing = [name for name in required if name not in names]
+    if missing:
+        raise SimulationError(f"{path}: missing {missing}")
+    if data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: too few or non-finite rows")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_figures(path):
+    """name = number lines that a deck echoed to a file."""
+    figures = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"cannot read {path}: {error}") from error
+    for line in lines:
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except (AttributeError, ValueError):
+            raise SimulationError(f"{path}: cannot read {line!r}") from None
+    return figures

@@ -114,19 +114,21 @@ A reading comes every two CLK cycles. A code moves one step only after four succ
 | Folder | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit per block. spice/slew_encoder.sp is generated from the RTL by `make build` |
-| layout/ | layout/corner_detectors.py, the gdstk script that draws p_corner_detector and n_corner_detector from their SPICE netlists, and the plot of doc/corner_detectors.png |
+| layout/ | The gdstk scripts that draw p_corner_detector, n_corner_detector (layout/corner_detectors.py) and threshold_divider (layout/threshold_divider.py) from their SPICE netlists, and the KLayout plot of the drawn cells |
 | rtl/ | slew_encoder.sv and the Yosys script that maps it to sky130_fd_sc_hd |
+| flow/encoder/ | The stock OpenROAD flow on sky130hd for the encoder (config.mk, constraint.sdc, run.py) |
+| model/ | The long-pattern model: characterisation decks, the stage equations and the model bench |
 | sizing/ | The ngspice sweeps (gm/ID, I-V and delay tables) that set the device sizes |
 | benches/ | ngspice decks (link, link_ripple, detector, idle, ground_bounce, power_up, vddio_ramp), the package fixture and the link pattern |
-| tools/ | The link waveform measurement and the gate-netlist writer |
-| tests/ | pytest tests of the measurement code, the encoder testbench, and the planted faults (tests/faults/) |
+| tools/ | The link waveform and jitter measurement, the detector code rules and the gate-netlist writer |
+| tests/ | pytest tests of the measurement code and the model, the encoder testbench, and the planted faults (tests/faults/) |
 | crossings/ | The configuration for `make crossings`, outside CI |
 | signoff/ | The sign-off configuration, the locked specification limits and the pending list |
-| doc/ | The design review tables, the design notes and the layout plot |
+| doc/ | The datasheet, the design review tables, the design notes, the plots and their script (doc/plots.py) |
 
 ## Running it
 
-The project needs the SKY130 PDK under $PDK_ROOT, ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 with numpy, pytest and gdstk, and `signoff`, the sign-off command. `signoff` judges every figure against the locked limits of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+The project needs the SKY130 PDK under $PDK_ROOT, ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with its flow scripts under $FLOW_HOME, Python 3 with numpy, scipy, pytest and gdstk (matplotlib for the datasheet plots only), and `signoff`, the sign-off command. `signoff` judges every figure against the locked limits of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
 The main job, the link bench at typical in both ranges (about 8 minutes, each run on one core):
 

@@ -88,7 +88,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **KLU on the extracted detectors.** Once the detectors ran from their extracted netlists, a link run at tt took more than 25 CPU minutes for 400 ns, against 4.6 minutes from the schematic, although the detector bench alone only went from 7.9 to 10.6 CPU seconds. Short runs to 60 ns located it: with the coupling capacitors to VDD removed from the extracted netlists, or with the VDD package pin replaced by its resistance, the run was normal again, and so was the sparse solver (about 1.9 times slower than KLU otherwise). KLU's refactorisation reuses its pivot order, and with the default relative pivot threshold of 0.001 it kept pivots that the VDD pin's branch and those small coupling capacitors made poor. With `pivrel=0.1` in `[spice] options` the 60 ns run took 63 CPU seconds, and the 200 ns run 189 CPU seconds extracted against 172 from the schematic. The extraction is left as it is.
 
-**code_distinct in the analog configuration.** signoff/corner_detectors.toml runs the detector bench, which also simulates threshold_divider and the VDDIO detectors, and an analog configuration accepts no block without a layout, so its code_distinct row fails there although P and N read distinct. A bench of the two corner detectors alone, with their taps held by sources, was tried, but the locked row sets vddio_nom, which the corner detectors never see, and signoff rightly refuses a deck that ignores a parameter that its row sets. The row stays in signoff/pending until the divider and the VDDIO detectors are drawn; the same bench in signoff/culvert_outbuf.toml, with the corner detectors extracted, meets code_distinct at sf and fs.
+**code_distinct in the analog configuration.** signoff/corner_detectors.toml runs the detector bench, which also simulates the VDDIO detectors, and an analog configuration accepts no block without a layout, so its code_distinct row fails there although P and N read distinct. A bench of the two corner detectors alone, with their taps held by sources, was tried first, but a source may not stand in for the divider, and the locked row sets vddio_nom, which the corner detectors never see; signoff refuses a deck that never uses a parameter that its row sets. The divider is drawn now (third cut, below), and the drawn blocks alone are judged by an own row on their own bench, while code_distinct waits for the VDDIO detectors to be drawn.
 
 **Ground bounce step limit.** The bounce is a short peak, and its figure depends on the step limit: at ff_cold_high, 3.3 V, 20 ps gave 86.4 mV and 50 ps 81.6 mV (the OE step 82.0 and 82.4 mV), for 14.5 and 11 CPU minutes a run. The bench runs at 50 ps to save CPU, so its figure may read about 5% low against the 150 mV limit.
 
@@ -152,3 +152,23 @@ Timed with `signoff sim signoff/culvert_outbuf.toml BENCH --corner ff_cold_high 
 The link fits its budget. ground_bounce takes more than twice its budget, because its three further output stages bring their 65 leg units and 12 predrivers each, and their die rails and package pins add nodes. It stays inside the 30-minute limit that signoff allows a run.
 
 The whole of CI (`.ci/run` on a clean clone of commit 89d95a8, 8 cores) took 33 minutes of wall time and 218 CPU minutes, with the two ground_bounce runs at ff_cold_high on the longest path.
+
+# Third cut: the model, the drawn divider and the encoder flow
+
+## Model
+
+**Switching taken into a capacitor at the die pad.** The first model took each edge's switching state from the stage driving 5 pF straight at the die pad. At ss_hot_low, 1.8 V, with P read typical, it gave 213 ps of jitter and 104 ps of rise against fall, where the same stage in transistors, driving the package and load with the same ripple, gave 170 and 54 ps: the rising edge came 27 ps late and the falling edge 22 ps early. Behind the package the pad moves differently during the edge, and with it the Miller charge on the leg gates. The edges are now characterised into the package and 5 pF, with the pin current probed, which brought the model to 146 ps against 149 ps for the same stage with P read slow (3.3 V: 122 against 112 ps).
+
+**A common DOUT delay in the comparison.** The first comparison placed the model's edges at the pattern's bit boundaries plus the mean DOUT delay of the transistor run. The core buffer that drives DOUT rises 24 ps faster than it falls at ss_hot_low, so the model showed 62 ps of rise against fall where the transistors had 28 ps without ripple (3.3 V). The model now takes each DOUT crossing of the transistor run as its edge, and the two agree within 3 ps (43 against 45 ps of jitter without ripple, 3.3 V; 52 against 54 ps, 1.8 V).
+
+**Level shifter at the kit's minimum width.** With every device of the level shifter at 0.42 um, the latch's pull-down (1.62 to 1.98 V of gate drive) no longer overcomes its PMOS load (full VDDIO of gate drive), so the latch never flips and the 3.3 V parts never switch: the pad stayed at 0 V for 10 ns after DOUT rose (model bench, ss_hot_low and tt, 3.3 V). The model stops there with "the pad does not switch", which fails model_jitter in the 3.3 V range. The planted fault tests/faults/level_shifter_minimum.patch is this case.
+
+## Threshold divider, drawn
+
+**Ideal wire loads in a drawn block.** LVS refused the drawn threshold_divider while its schematic still held the twelve 30 fF tap wire-load estimates, since a layout has no such element. They left spice/threshold_divider.sp, as they had left the corner detectors once those were drawn.
+
+**Tap load at the strobe.** Drawn, each tap carries about 1.5 fF of its own wiring in place of the 30 fF estimate, so the strobe kicked the taps harder than the thresholds were centred for. In the detector bench at tt, 1.8 V, with the divider and corner detectors extracted and no estimate anywhere, the nominal codes stayed typical and the margins moved by under 1 mV, but mismatch sample 17 read N slow (code_typical_mismatch 29 of 30, code_typical_vddio_path 57 of 60). The taps run between blocks at the top level, so their 30 fF estimate now sits in spice/culvert_outbuf.sp and in the benches that instantiate the divider, and the same runs read three typical codes in all 90 samples. The model bench at ss_hot_low in between, without any estimate, read P typical where the link reads it slow.
+
+**Drawn blocks judged alone.** benches/corner_detectors.sp holds the drawn divider and both corner detectors with the detector bench's stimulus and the tap estimate, and the own row code_distinct_drawn reads P and N there on the extracted netlists: 2 and 0 at sf, 0 and 2 at fs.
+
+**A latent rule in the resistor drawing.** layout/corner_detectors.py spreads its mcon rows across the whole poly width of a resistor head, which at w = 1 um leaves 5 nm of met1 enclosure on the outer rows against the 30 nm that the kit requires (60 nm on two adjacent edges). Only 0.35 um resistors use it today, so DRC is clean; layout/threshold_divider.py draws its 1 um heads itself. Not changed.
