@@ -161,7 +161,7 @@ The whole of CI (`.ci/run` on a clean clone of commit 89d95a8, 8 cores) took 33 
 
 **A common DOUT delay in the comparison.** The first comparison placed the model's edges at the pattern's bit boundaries plus the mean DOUT delay of the transistor run. The core buffer that drives DOUT rises 24 ps faster than it falls at ss_hot_low, so the model showed 62 ps of rise against fall where the transistors had 28 ps without ripple (3.3 V). The model now takes each DOUT crossing of the transistor run as its edge, and the two agree within 3 ps (43 against 45 ps of jitter without ripple, 3.3 V; 52 against 54 ps, 1.8 V).
 
-**Level shifter at the kit's minimum width.** With every device of the level shifter at 0.42 um, the latch's pull-down (1.62 to 1.98 V of gate drive) no longer overcomes its PMOS load (full VDDIO of gate drive), so the latch never flips and the 3.3 V parts never switch: the pad stayed at 0 V for 10 ns after DOUT rose (model bench, ss_hot_low and tt, 3.3 V). The model stops there with "the pad does not switch", which fails model_jitter in the 3.3 V range. The planted fault tests/faults/level_shifter_minimum.patch is this case.
+**Level shifter at the kit's minimum width.** With every device of the level shifter at 0.42 um, the latch's pull-down (1.62 to 1.98 V of gate drive) no longer overcomes its PMOS load (full VDDIO of gate drive), so the latch never flips and the 3.3 V parts never switch: the pad stayed at 0 V for 10 ns after DOUT rose (model bench, ss_hot_low and tt, 3.3 V). The model then stops with "the pad does not switch", and signoff rightly counts a run that gives no value as an error, not as a caught fault (CI run of commit 5307808). The planted fault tests/faults/level_shifter_minimum.patch therefore shrinks the shifter to the minimum PMOS width with each NMOS scaled to keep its ratio against the PMOS it must overcome: the model then reads 527 ps at ss_hot_low and 319 ps at ff_cold_high in the 3.3 V range, mostly rise against fall (458 and 242 ps), against 98 and 126 ps with the shifter as designed.
 
 ## Threshold divider, drawn
 
@@ -172,3 +172,23 @@ The whole of CI (`.ci/run` on a clean clone of commit 89d95a8, 8 cores) took 33 
 **Drawn blocks judged alone.** benches/corner_detectors.sp holds the drawn divider and both corner detectors with the detector bench's stimulus and the tap estimate, and the own row code_distinct_drawn reads P and N there on the extracted netlists: 2 and 0 at sf, 0 and 2 at fs.
 
 **A latent rule in the resistor drawing.** layout/corner_detectors.py spreads its mcon rows across the whole poly width of a resistor head, which at w = 1 um leaves 5 nm of met1 enclosure on the outer rows against the 30 nm that the kit requires (60 nm on two adjacent edges). Only 0.35 um resistors use it today, so DRC is clean; layout/threshold_divider.py draws its 1 um heads itself. Not changed.
+
+## Level detectors
+
+**Code change under ripple at 0.95 of nominal.** The V low flag set below 1.709 V and cleared above 1.733 V, so 0.95 of nominal (1.71 V) sat on the trip, and the 100 mV of ripple crossed both taps until four low readings came in a row. The V set trips now sit near nominal, at 0.965 and 1.035 of it (1.736 and 1.860 V at tt in the 1.8 V range, from a deck of the divider and both level detectors), so at 0.95 and 1.05 the flag is already set in the preamble, before the ripple starts. A reading comes every 40 ns against a 100 ns ripple period, so the readings fall at five phases 72 degrees apart, and four agreeing readings in a row against the set flag cannot come while the set trip is more than 0.31 of the ripple amplitude from the DC level. The clear trips (about 0.975 and 1.023) are therefore placed for mismatch, with every hysteresis pair 8 mV apart. Moving the trips this close to nominal needed a smaller tap spread than the lvt diode strings gave (0.32% sigma, 12 mV of VDDIO at 1.8 V, 12 samples at tt), so both level strings are res_high_po now (0.09%), and the spread is the comparators' alone. Three attempts: the diode strings as they were (one VSTAT step at 0.95); poly strings with V pairs 16 mV apart (sample 11 of 30 read V low at nominal, code_typical_mismatch and code_typical_vddio_path missed); poly strings with pairs 8 mV apart, which gave no code change in the data at 0.95 or 1.05 (link bench at tt, 1.8 V, 100 mV p-p at 10 MHz from the first data bit, run on signoff's decks with the divider lengths patched by hand) and typical codes in all 180 mismatch runs at tt. We also tried trips at 0.91 and 1.09 of nominal with hysteresis wider than the ripple; that left only 4 to 12 mV of VDDIO at the worst corner, because the divider's V taps drop by 0.6% at ss_hot_low and the comparators' kick offset moves between corners.
+
+**Slow 3.3 V tap at ss and -40 C.** At ss_cold_low in the 3.3 V range, V read high at VDDIO 2.97 V: the 3.3 V string's tap read 0.981 V instead of 0.81 V, because its eleven lvt diodes, deep in weak inversion at ss and -40 C, could not pull the tap back from the speed-up capacitor and the comparators' kick. With the poly strings (3.3 V range: six segments above the tap and three below, 264 kohm, 12.5 uA at tt; 1.8 V range: three and three, 180 kohm, 10 uA) the ratio no longer depends on corner or temperature, and the speed-up capacitor is gone. At ss_cold_low the tap reads 0.826 V at VDDIO 2.97 V, and V reads low in both ranges (detector bench, schematic strings, extracted detectors and divider). The kick still acts on the poly tap: the 12 x 12 um tap capacitor roughly balances it against the threshold side at tt (6 x 6 um moved the V low trip up by more than 70 mV, 17 x 17 um down by 36 mV), and at ss and -40 C the kick moves every V trip down by about 3.5% of nominal, which the trips near nominal absorb. The poly tap settles more slowly than the diodes did: 1.2 to 2.2% short at the first counted decision (4 to 6% at ss_cold_low) against 0.1% before, which the four-reading filter covers. The power_up bench at tt reads at most 0.16 uA on every row and idle 170.8 and 176.4 uA of bias (both ranges), so the strings' extra 4 to 5 uA stays inside the 200 uA.
+
+**Detector bench step limit.** At sf, 1.8 V, V and D read high in some detector runs with the tap 30 mV below the threshold, and nominal with a 0.1 ns step limit in place of the bench's 1 ns (run outside CI). No row at its own corner is affected, but the model takes its codes from the same deck; listed in signoff/pending.
+
+## Output stage, found outside the tree
+
+Both fixes below were found and checked on a copy of the tree while the whole of CI ran on this commit, and are not in spice/output_stage.sp yet, because every bench would need the whole of CI again.
+
+**Kit diode models stop the transient, the cause.** The plain 05v5 cards of pd2nw and pw2nd take area and perim in um2 and um and scale the junction capacitance and saturation current per um2, but give the series resistance per m2 (981e-12 for pw2nd, 600e-12 for pd2nw), so a 150 um2 diode has a few pico-ohm in series, its current is lost in rounding (steps of 30 uA on a DC sweep), and the transient cannot converge; `klu pivrel=0.1` does not change that, and an area given as the kit's xschem symbols give it (1e12 for 1 um2) makes the operating point fail. The _esd variants set the internal resistance to zero and put 1.1 ohm outside, and they run: sky130_fd_pr__diode_pw2nd_05v5_esd and sky130_fd_pr__diode_pd2nw_05v5_esd with area=150 and perim=206 clamp a pad driven 2 V past each rail through 50 ohm at VDDIO + 0.81 to 1.07 V and at -0.77 to -0.91 V (tt, ff at 85 C, ss at -40 C, sf and fs, VDDIO 1.62 and 3.63 V), where the plain cards stop in every case. With them the link bench at tt gives 0 bit errors, eyes of 99.96% and 98.64%, slews of 1.12 to 1.15 and 1.14 to 1.15 V/ns and rise against fall of 4 and 8 ps (1.8 and 3.3 V), and power_up at tt at most 0.27 uA.
+
+**Rise against fall at ff, 85 C and low supplies.** make crossings found the fall leading by 185 ps (1.8 V) and 102 ps (3.3 V) at ff_hot_low, codes P0 N1 V2 D2. On the output stage alone with forced codes the legs, from the leg gate at mid-swing to the load at VDDIO/2, differ by 134 ps between rise and fall there (1.8 V), against -33 to +76 ps at the locked corners; the request path and predrivers add 22 and 56 ps. The pull-down has the N legs of a part close to reading fast plus every low-supply leg, and the pull-up has lost its P legs. The legs add by code, so with the locked corners fixed the pull-up at P0 V2 and the pull-down at N1 D2 are fixed too, and no resizing moves ff_hot_low alone. At every locked corner V2 and D2 come only with N2, so the fix splits the lowest voltage leg part: a new part whose pull-down turns on only while N also reads slow (D2 and N2 in the 1.8 V parts, V2 and N2 in the 3.3 V parts, through two static and gates), taking 70% of the 1.8 V part and 25% of the 3.3 V part, with the 1.8 V GN pull-up at 0.0585 um per um of leg. The link bench then gives 4 ps (1.8 V) and 19 ps (3.3 V) at ff_hot_low and 2.6 to 35.1 ps at the five locked corners, slews 1.03 to 1.23 V/ns and no bit errors (crossings configuration, one run each, ESD diodes included). link_ripple, the crossed-supply rows and ground_bounce were not rerun with it.
+
+## Run times
+
+**Device bypass.** With `bypass=1` in the ngspice options a whole link run at tt, 1.8 V took 336 against 382 CPU s (12% less, both runs side by side under the same load), with the same timepoints; the slews moved by under 0.03%, the jitter without ripple from 25.2 to 26.1 ps and rise against fall from 11.5 to 11.8 ps. It was not taken into this commit, because every row would need the whole of CI again. The 360 ns preamble alone took 180 CPU s at the 0.1 ns step limit and about 25% less at 1 ns, but ngspice keeps one step limit for a whole run.
