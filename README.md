@@ -80,7 +80,7 @@ The drawn-block configuration (signoff/corner_detectors.toml, kind analog) passe
 
 ![corner detectors](doc/corner_detectors.png)
 
-All four planted faults are caught in that run: the shifted via (LVS), the exchanged comparator taps (code_typical_mismatch), the level shifter at the kit's minimum width (model_jitter: the 3.3 V parts never switch and the model stops) and the swapped VSTAT and DSTAT groups in the encoder (encoder_bench).
+All four planted faults are caught in the CI run of commit 897ac4e, which differs from 5307808 only in that fault and the documents: the shifted via (LVS), the exchanged comparator taps (code_typical_mismatch), the level shifter shrunk to the kit's minimum PMOS width (model_jitter in the 3.3 V range) and the swapped VSTAT and DSTAT groups in the encoder (encoder_bench).
 
 Two fixes of the output stage were found and checked on a copy of the tree while this CI ran, and are not in this commit: the kit's _esd diode variants at the pad, and a split of the lowest voltage leg that brings rise against fall at ff, 85 C, low supplies from 185 to 4 ps (doc/design_notes.md, Output stage, found outside the tree).
 
