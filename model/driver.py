@@ -64,8 +64,8 @@ class Stage:
 
     def __init__(self, tables):
         nominal, io_low, io_high, dd_low, dd_high = tables.conditions
-        self.tables = tables
         self.levels = (io_low, nominal, io_high)
+        self.supplies = [level.vddio for level in self.levels]
         self.vddio = nominal.vddio
         self.vdd = nominal.vdd
         self.capacitance = nominal.capacitance
@@ -76,7 +76,7 @@ class Stage:
         self.vddio_slope = {}
         self.vdd_slope = {}
         for edge in ("rise", "fall"):
-            supply = np.array([level.vddio for level in self.levels])
+            supply = np.array(self.supplies)
             times = np.array([level.crossing(edge) for level in self.levels])
             self.vddio_slope[edge] = float(np.polyfit(supply, times, 1)[0])
             self.vdd_slope[edge] = (dd_high.crossing(edge) - dd_low.crossing(edge)) / (dd_high.vdd - dd_low.vdd)
@@ -84,10 +84,9 @@ class Stage:
 
     def static(self, v, vddio):
         """Currents out of the pad with DOUT low and high at pad voltage v and supply vddio."""
-        supplies = [level.vddio for level in self.levels]
         low = [np.interp(v, level.grid, level.low) for level in self.levels]
         high = [np.interp(v, level.grid, level.high) for level in self.levels]
-        return lagrange(vddio, supplies, low), lagrange(vddio, supplies, high)
+        return lagrange(vddio, self.supplies, low), lagrange(vddio, self.supplies, high)
 
     def shift(self, edge, vddio, vdd):
         """Delay of an edge at other supplies, relative to the characterised one."""

@@ -2,11 +2,12 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import linkmeas  # noqa: E402
 
 
 class SimulationError(RuntimeError):
@@ -73,19 +74,9 @@ def run(name, body, env, cells=("sky130_fd_sc_hd__buf_2",)):
 def read_columns(path, required):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise SimulationError(f"cannot read {path}: {error}") from error
-    if not names or names[0] != "time" or data.shape[1] != len(names):
-        raise SimulationError(f"{path}: garbled header")
-    missing = [name for name in required if name not in names]
-    if missing:
-        raise SimulationError(f"{path}: missing {missing}")
-    if data.shape[0] < 10 or not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path}: too few or non-finite rows")
-    return {name: data[:, index] for index, name in enumerate(names)}
+        return linkmeas.read_wave(path, ("time",) + tuple(required))
+    except linkmeas.WaveError as error:
+        raise SimulationError(str(error)) from error
 
 
 def read_figures(path):

@@ -10,6 +10,7 @@ from model.tables import Condition, StageTables, TableError
 
 sys.path.insert(0, str(spice.ROOT / "tools"))
 import detcodes  # noqa: E402
+import linkmeas  # noqa: E402
 
 # characterisation steps
 VDDIO_STEP = 0.1  # V either side of the corner's VDDIO, twice the ripple's amplitude
@@ -22,8 +23,6 @@ EDGE_GAP_NS = 10.0
 WINDOW_NS = (-0.5, 6.0)
 STEP_PS = 2.0
 EDGE_STEP_NS = 0.05
-
-STAT_PORTS = ("PSTAT", "NSTAT", "VSTAT", "DSTAT")
 
 
 def read_codes(env):
@@ -53,7 +52,7 @@ def read_codes(env):
 def stat_nodes(codes):
     """Thermometer bits of each group as the encoder drives them: code 0 one leg, 2 all three."""
     nodes = []
-    for port, group in zip(STAT_PORTS, "pnvd"):
+    for group in "pnvd":
         level = codes[group]
         nodes += ["vdd", "vdd" if level >= 1 else "0", "vdd" if level >= 2 else "0"]
     return nodes
@@ -84,6 +83,26 @@ def dout_source(times_ns):
             "XBD dsrc 0 0 vdd vdd dout sky130_fd_sc_hd__buf_2")
 
 
+def control(saves, stop_ns, step_ns, table, print_ns=0.01):
+    """A transient to stop_ns at step_ns at most, writing the saved vectors to table."""
+    return "\n".join([
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {saves}",
+        f"tran {print_ns}n {stop_ns:.4f}n 0 {step_ns}n",
+        f"wrdata {table} {saves}",
+        ".endc",
+    ])
+
+
+def package_load(pad, load_node="load"):
+    """The benches' package fixture from pad to the 5 pF load."""
+    return "\n".join([(spice.ROOT / "benches/package.sp").read_text(),
+                      f"XPIN {pad} {load_node} 0 package_signal", f"Cload {load_node} 0 {LOAD_PF}p"])
+
+
 def static_deck(codes, range_1v8, vddio, vdd):
     """Pad held by a source that sweeps up and down past both rails, DOUT low and then high."""
     low, high = -SWEEP_BEYOND, vddio + SWEEP_BEYOND
@@ -103,14 +122,7 @@ def static_deck(codes, range_1v8, vddio, vdd):
         dout_source([toggle]),
         f"Vpad pad 0 pwl({pwl})",
         instance(codes, range_1v8, "pad"),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(pad) i(vpad)",
-        f"tran 0.05n {stop:.4f}n 0 0.05n",
-        "wrdata static.txt v(pad) i(vpad)",
-        ".endc",
+        control("v(pad) i(vpad)", stop, 0.05, "static.txt", print_ns=0.05),
     ])
     return body, windows
 
@@ -119,25 +131,15 @@ def edge_deck(codes, range_1v8, vddio, vdd):
     """A rising and a falling edge into the package and the 5 pF load, with the pad current probed."""
     rise, fall = SETTLE_NS, SETTLE_NS + EDGE_GAP_NS
     stop = fall + EDGE_GAP_NS
-    body = "\n".join([
-        (spice.ROOT / "benches/package.sp").read_text(),
+    return "\n".join([
         f".param vdd_level={vdd:.6g}",
         supplies(vddio, vdd),
         dout_source([rise, fall]),
         instance(codes, range_1v8, "pad"),
         "Vprobe pad pin 0",
-        "XPIN pin load 0 package_signal",
-        f"Cload load 0 {LOAD_PF}p",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(pad) v(dout) i(vprobe)",
-        f"tran 0.01n {stop:.4f}n 0 {EDGE_STEP_NS}n",
-        "wrdata edges.txt v(pad) v(dout) i(vprobe)",
-        ".endc",
+        package_load("pin"),
+        control("v(pad) v(dout) i(vprobe)", stop, EDGE_STEP_NS, "edges.txt"),
     ])
-    return body
 
 
 def static_tables(wave, windows, vddio):
@@ -170,16 +172,12 @@ def switching(wave, vdd, grid, low, high, capacitance):
     0 with DOUT low and 1 with DOUT high.
     """
     time = wave["time"]
-    dout = wave["v(dout)"]
-    above = dout > vdd / 2
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if index.size != 2:
-        raise TableError(f"DOUT crosses mid-supply {index.size} times, not twice")
+    crossings, directions = linkmeas.crossings(time, wave["v(dout)"], vdd / 2)
+    if list(directions) != [1, -1]:
+        raise TableError(f"DOUT crosses mid-supply {crossings.size} times, not once up and once down")
     tau = np.arange(WINDOW_NS[0], WINDOW_NS[1], STEP_PS * 1e-3) * 1e-9
     coefficients = []
-    for at in index:
-        t0, t1 = time[at], time[at + 1]
-        mid = t0 + (vdd / 2 - dout[at]) * (t1 - t0) / (dout[at + 1] - dout[at])
+    for mid in crossings:
         pad = np.interp(mid + tau, time, wave["v(pad)"])
         load = np.interp(mid + tau, time, wave["i(vprobe)"])
         total = load + capacitance * np.gradient(pad, tau)
@@ -216,21 +214,11 @@ def characterise(env, codes, range_3v3):
 
 def reference_deck(codes, range_1v8, vddio, vdd, edges_ns, stop_ns):
     """The stage into the package and the 5 pF load, DOUT toggling at edges_ns."""
-    package = (spice.ROOT / "benches/package.sp").read_text()
     return "\n".join([
-        package,
         f".param vdd_level={vdd:.6g}",
         supplies(vddio, vdd),
         dout_source(edges_ns),
         instance(codes, range_1v8, "pad"),
-        "XPIN pad load 0 package_signal",
-        "Cload load 0 5p",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(load) v(dout)",
-        f"tran 0.01n {stop_ns:.4f}n 0 0.05n",
-        "wrdata reference.txt v(load) v(dout)",
-        ".endc",
+        package_load("pad"),
+        control("v(load) v(dout)", stop_ns, 0.05, "reference.txt"),
     ])
