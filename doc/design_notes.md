@@ -191,4 +191,6 @@ Both fixes below were found and checked on a copy of the tree while the whole of
 
 ## Run times
 
+**CI with the model, the flow and four faults.** `.ci/run` on clean clones took 205.6 CPU minutes and 30 minutes of wall time (commit 5307808, three faults counted, another process beside it for part of the run), 276.4 and 40 (897ac4e) and 267.6 and 39 (5515829), user and system time of the whole run on 8 cores. The last two hold the same benches; the budget of 200 is missed and stays in signoff/pending.
+
 **Device bypass.** With `bypass=1` in the ngspice options a whole link run at tt, 1.8 V took 336 against 382 CPU s (12% less, both runs side by side under the same load), with the same timepoints; the slews moved by under 0.03%, the jitter without ripple from 25.2 to 26.1 ps and rise against fall from 11.5 to 11.8 ps. It was not taken into this commit, because every row would need the whole of CI again. The 360 ns preamble alone took 180 CPU s at the 0.1 ns step limit and about 25% less at 1 ns, but ngspice keeps one step limit for a whole run.
