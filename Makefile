@@ -1,32 +1,42 @@
 # culvert_outbuf build, simulation and sign-off
 SHELL := /bin/bash
-PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
+# Python packages live in .venv, made from requirements.txt by the first target that needs
+# them. Its bin folder leads PATH, so the python3 that signoff's benches call is that one too.
+VENV := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
+
 .PHONY: build encoder pattern layout sim test pytest signoff sizing crossings flow clean
 
-build: encoder pattern layout
+build: $(VENV)/installed encoder pattern layout
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --disable-pip-version-check -q -r requirements.txt
+	touch $@
 
 encoder: build/encoder/slew_encoder.sp
 
 # the committed spice/slew_encoder.sp must equal this build (signoff's rebuilt check)
-build/encoder/slew_encoder.sp: rtl/slew_encoder.sv rtl/synth_encoder.tcl tools/spice_netlist.py
+build/encoder/slew_encoder.sp: rtl/slew_encoder.sv rtl/synth_encoder.tcl tools/spice_netlist.py | $(VENV)/installed
 	mkdir -p build
 	yosys -q -c rtl/synth_encoder.tcl > build/encoder.log 2>&1 || { cat build/encoder.log; exit 1; }
 
 pattern: build/pattern/link_pattern.inc
 
-build/pattern/link_pattern.inc: benches/link_pattern.py
+build/pattern/link_pattern.inc: benches/link_pattern.py | $(VENV)/installed
 	$(PYTHON) benches/link_pattern.py $@
 
 layout: build/gds/p_corner_detector.gds build/gds/threshold_divider.gds
 
 build/gds/p_corner_detector.gds: layout/corner_detectors.py spice/p_corner_detector.sp \
-                                 spice/n_corner_detector.sp spice/clocked_comparator.sp
+                                 spice/n_corner_detector.sp spice/clocked_comparator.sp | $(VENV)/installed
 	$(PYTHON) layout/corner_detectors.py build/gds
 
-build/gds/threshold_divider.gds: layout/threshold_divider.py layout/corner_detectors.py spice/threshold_divider.sp
+build/gds/threshold_divider.gds: layout/threshold_divider.py layout/corner_detectors.py spice/threshold_divider.sp | $(VENV)/installed
 	$(PYTHON) layout/threshold_divider.py build/gds
 
 # main job: the link bench at typical, both ranges
@@ -34,7 +44,7 @@ sim: build
 	signoff sim signoff/culvert_outbuf.toml link --corner tt --at vddio_nom=1.8,3.3
 
 # stock OpenROAD flow on the encoder, in build/encoder_flow
-flow:
+flow: $(VENV)/installed
 	$(PYTHON) flow/encoder/run.py
 
 pytest: build
@@ -50,7 +60,7 @@ signoff: build
 
 test: pytest signoff
 
-sizing:
+sizing: $(VENV)/installed
 	for script in sizing/driver.py sizing/skew_devices.py sizing/comparator.py sizing/divider.py \
 	              sizing/level_shifter.py sizing/vddio_detectors.py sizing/output_stage.py; do \
 	    [ -f $$script ] && $(PYTHON) $$script || exit 1; \
