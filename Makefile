@@ -28,7 +28,7 @@ build/encoder/slew_encoder.sp: rtl/slew_encoder.sv rtl/synth_encoder.tcl tools/s
 pattern: build/pattern/link_pattern.inc
 
 build/pattern/link_pattern.inc: benches/link_pattern.py | $(VENV)/installed
-	$(PYTHON) benches/link_pattern.py $@
+	$(PYTHON) benches/link_pattern.py build/pattern
 
 layout: build/gds/p_corner_detector.gds build/gds/threshold_divider.gds
 

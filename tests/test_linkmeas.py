@@ -280,3 +280,77 @@ def test_prbs7_patterns():
     assert link_pattern.pattern(64) == full[:64] == link_pattern.BITS
     with pytest.raises(ValueError):
         link_pattern.pattern(100)
+
+
+def restart_wave(before, after, on_ns=640.0, stray=None):
+    """Stat bits that hold the codes before (until OE falls at 300 ns) and after (from on_ns), all
+    legs off in between; stray, a (name, time in ns) pair, raises one bit while the legs are off."""
+    time = np.arange(0, 755e-9, 0.1e-9)
+    oe = np.where((time > 25e-9) & ((time < 300e-9) | (time > 465e-9)), 1.8, 0.0)
+    wave = {"time": time, "v(oe)": oe}
+    words = {0: (1, 0, 0), 1: (1, 1, 0), 2: (1, 1, 1), 3: (1, 0, 1)}
+    for group in linkmeas.GROUPS:
+        for bit in range(3):
+            level = np.zeros_like(time)
+            level[(time > 100e-9) & (time < 300e-9)] = 1.8 * words[before[group]][bit]
+            level[time >= on_ns * 1e-9] = 1.8 * words[after[group]][bit]
+            wave[f"v({group}stat{bit})"] = level
+    wave["v(range_1v8)"] = np.zeros_like(time)
+    if stray:
+        name, at = stray
+        wave[name][(time > at * 1e-9) & (time < (at + 5) * 1e-9)] = 1.8
+    return wave
+
+
+def restart(wave):
+    return linkmeas.restart_figures(wave, 1.8, 300.0, 465.0, 20.0)
+
+
+def test_restart_codes_and_legs_on():
+    found = restart(restart_wave({"p": 2, "n": 1, "v": 0, "d": 1}, {"p": 2, "n": 1, "v": 2, "d": 0}))
+    assert found["legs_on_cycles"] == pytest.approx(8.75, abs=0.01)
+    assert found["bits_while_off"] == 0
+    assert [found[f"code_{g}_before"] for g in "pnvd"] == [2, 1, 0, 1]
+    assert [found[f"code_{g}"] for g in "pnvd"] == [2, 1, 2, 0]
+
+
+def test_restart_later_legs_and_invalid_word():
+    found = restart(restart_wave({"p": 0, "n": 0, "v": 0, "d": 0}, {"p": 3, "n": 1, "v": 1, "d": 1}, on_ns=685.0))
+    assert found["legs_on_cycles"] == pytest.approx(11.0, abs=0.01)
+    assert found["code_p"] == 3
+
+
+def test_restart_leg_on_while_disabled_is_counted():
+    codes = {"p": 1, "n": 1, "v": 1, "d": 1}
+    found = restart(restart_wave(codes, codes, stray=("v(nstat2)", 400.0)))
+    assert found["bits_while_off"] == 1
+
+
+def test_restart_without_second_rise_fails():
+    codes = {"p": 1, "n": 1, "v": 1, "d": 1}
+    wave = restart_wave(codes, codes)
+    wave["v(oe)"][wave["time"] > 300e-9] = 0.0
+    with pytest.raises(linkmeas.WaveError):
+        restart(wave)
+
+
+def test_restart_legs_never_on_fails():
+    codes = {"p": 1, "n": 1, "v": 1, "d": 1}
+    with pytest.raises(linkmeas.WaveError):
+        restart(restart_wave(codes, codes, on_ns=900.0))
+
+
+def test_restart_post_fails_without_waveform(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches/oe_restart_post.py"), str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "oe_restart_post" in result.stderr
+
+
+def test_restart_pattern_follows_the_stated_cycles():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import link_pattern
+
+    assert link_pattern.RESTART_START_NS - link_pattern.OE_AGAIN_NS == 10 * link_pattern.CLK_NS
+    assert link_pattern.OE_AGAIN_NS - link_pattern.OE_FALL_NS >= 8 * link_pattern.CLK_NS
+    assert link_pattern.RESTART_BITS[0] == 0 and 0 < sum(link_pattern.RESTART_BITS) < 16

@@ -240,3 +240,56 @@ def interval_errors(wave, bits, start_ns, bit_ns, first_bit=0, level=None, colum
     if not np.any(expected > 0) or not np.any(expected < 0):
         raise WaveError("the pattern needs rising and falling transitions")
     return lag - lag.mean(), expected, lag, window, swing
+
+
+GROUPS = ("p", "n", "v", "d")
+GROUP_CODES = {(1, 0, 0): 0, (1, 1, 0): 1, (1, 1, 1): 2, (0, 0, 0): -1}
+
+
+def group_codes(wave, at, level):
+    """Each group's code at time at from its enable bits [0, 1, 2]: 0 fast or high, 1 typical,
+    2 slow or low, -1 for all legs off, 3 for any other word."""
+    codes = {}
+    for group in GROUPS:
+        bits = tuple(int(sample(wave["time"], wave[f"v({group}stat{bit})"], at) > 0.5 * level) for bit in range(3))
+        codes[group] = GROUP_CODES.get(bits, 3)
+    return codes
+
+
+def restart_figures(wave, level, fall_ns, again_ns, clk_ns):
+    """Codes before a disable and after the re-enable, and the CLK cycles from OE rising again
+    until the legs come on. No leg may be on from OE falling until then."""
+    missing = [name for name in ("time", "v(oe)") + STATUS if name not in wave]
+    if missing:
+        raise WaveError(f"missing columns {missing}")
+    time = wave["time"]
+    times, directions = crossings(time, wave["v(oe)"], 0.5 * level)
+    falls = times[(directions < 0) & (times > (fall_ns - clk_ns) * 1e-9)]
+    rises = times[(directions > 0) & (times > (again_ns - clk_ns) * 1e-9)]
+    if not falls.size or not rises.size or rises[0] < falls[0]:
+        raise WaveError("OE does not fall and rise again where the bench sets it")
+    oe_off, oe_on = falls[0], rises[0]
+
+    # legs on: the first bit 0 of any group after OE rises again
+    on = np.zeros(time.size, dtype=bool)
+    words = np.zeros(time.size, dtype=int)
+    for name in STATUS[:-1]:
+        high = wave[name] > 0.5 * level
+        words += high
+        if name.endswith("stat0)"):
+            on |= high
+    later = np.nonzero(on & (time > oe_on))[0]
+    if not later.size:
+        raise WaveError("the legs never come on after OE rises again")
+    legs_on = time[later[0]]
+    off = (time > oe_off + 2e-9) & (time < legs_on)
+
+    figures = {
+        "legs_on_cycles": float((legs_on - oe_on) / (clk_ns * 1e-9)),
+        "bits_while_off": int(words[off].max()) if off.any() else 0,
+    }
+    for group, code in group_codes(wave, oe_off - 5e-9, level).items():
+        figures[f"code_{group}_before"] = code
+    for group, code in group_codes(wave, time[-1], level).items():
+        figures[f"code_{group}"] = code
+    return figures
