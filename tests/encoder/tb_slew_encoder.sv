@@ -35,7 +35,10 @@ module tb_slew_encoder;
   // Reference model
   // Codes are 0 (fast), 1 (typical) and 2 (slow). A run counts successive readings
   // on one side of the code. Readings count once two ramp periods have been read
-  // after OE rose.
+  // after OE rose, and the outputs come on at the second armed reading. OE low keeps
+  // the codes and the range qualification; RESET and power-good clear the codes and
+  // kept, power-good alone the range. While kept is set and the outputs are still off,
+  // each reading moves a code one step toward it at once.
   localparam int GROUPS = 4;
   int  model_code [GROUPS];
   int  model_run [GROUPS];
@@ -43,6 +46,9 @@ module tb_slew_encoder;
   bit  model_ramp;
   int  model_periods;
   bit  model_arm;
+  int  model_reads;
+  bit  model_ready;
+  bit  model_kept;
   bit  model_low_once;
   bit  model_qualified;
 
@@ -62,30 +68,41 @@ module tb_slew_encoder;
       model_run[g]  = 0;
       model_side[g] = 0;
     end
+    model_kept = 1'b0;
   endtask
 
   always @(reset or oe or pgood) begin
-    if (reset !== 1'b0 || !model_active()) model_clear_codes();
-    if (!model_active()) begin
-      model_ramp      = 1'b0;
-      model_periods   = 0;
-      model_arm       = 1'b0;
+    if (reset !== 1'b0 || pgood !== 1'b1) model_clear_codes();
+    if (pgood !== 1'b1) begin
       model_low_once  = 1'b0;
       model_qualified = 1'b0;
+    end
+    if (!model_active()) begin
+      model_ramp    = 1'b0;
+      model_periods = 0;
+      model_arm     = 1'b0;
+      model_reads   = 0;
+      model_ready   = 1'b0;
     end
   end
 
   int reading_now [GROUPS];
   int side;
   bit next_arm;
+  bit model_read;
 
   always @(negedge clk) begin
     if (model_active()) begin
       reading_now = '{reading(p_fast, p_slow), reading(n_fast, n_slow), reading(v_high, v_low),
                       reading(d_high, d_low)};
-      if (!model_ramp && model_arm && reset === 1'b0) begin
+      model_read = !model_ramp && model_arm;
+      if (model_read && reset === 1'b0) begin
         for (int g = 0; g < GROUPS; g++) begin
-          if (reading_now[g] == model_code[g]) begin
+          if (model_kept && !model_ready) begin
+            if (reading_now[g] > model_code[g]) model_code[g]++;
+            if (reading_now[g] < model_code[g]) model_code[g]--;
+            model_run[g] = 0;
+          end else if (reading_now[g] == model_code[g]) begin
             model_run[g] = 0;
           end else begin
             side = reading_now[g] > model_code[g] ? 1 : -1;
@@ -98,9 +115,16 @@ module tb_slew_encoder;
             end
           end
         end
+        if (model_ready) model_kept = 1'b1;
       end
-      model_qualified = model_arm && !range_3v3 && model_low_once;
-      model_low_once  = model_arm && !range_3v3;
+      if (model_read) begin
+        model_reads++;
+        if (model_reads == 2) model_ready = 1'b1;
+      end
+      if (model_arm) begin
+        model_qualified = !range_3v3 && model_low_once;
+        model_low_once  = !range_3v3;
+      end
       next_arm        = model_arm || (model_periods >= 2 && !model_ramp);
       if (model_ramp && model_periods < 2) model_periods++;
       model_arm       = next_arm;
@@ -109,7 +133,7 @@ module tb_slew_encoder;
   end
 
   function automatic logic [2:0] expected_stat(int group);
-    if (!model_active()) return 3'b000;
+    if (!model_ready) return 3'b000;
     if (en === 1'b1) return 3'b111;
     if (reset === 1'b1) return 3'b011;
     case (model_code[group])
@@ -172,15 +196,16 @@ module tb_slew_encoder;
     {d_high, d_low}  = flags(d);
   endtask
 
-  // One reading is held across one ramp cycle, from just after a sample edge
+  // One reading is held across one ramp cycle, from just after a sample edge. ramp is
+  // read once settled, because the gate netlist's flip-flops take a few unit delays.
   task automatic hold_reading(int p, int n, int v, int d);
     while (!(clk === 1'b0 && ramp === 1'b1)) begin
       @(negedge clk);
-      #1;
+      #(SETTLE);
     end
     set_flags(p, n, v, d);
     repeat (2) @(negedge clk);
-    #1;
+    #(SETTLE);
   endtask
 
   // D reads opposite to V unless told otherwise, so a group swap shows
@@ -199,6 +224,101 @@ module tb_slew_encoder;
   task automatic cycles(int count);
     repeat (count) @(negedge clk);
     #1;
+  endtask
+
+  // Restart helpers
+  // edges_on counts CLK falling edges since OE and power-good were last both high, and
+  // legs_on_edge records the first of them after which an output group read other
+  // than 000 (0 while none has).
+  int edges_on = 0;
+  int legs_on_edge = 0;
+  logic [11:0] stats;
+
+  always @(oe or pgood) begin
+    if (!(oe === 1'b1 && pgood === 1'b1)) begin
+      edges_on = 0;
+      legs_on_edge = 0;
+    end
+  end
+
+  always @(negedge clk) if (oe === 1'b1 && pgood === 1'b1) begin
+    edges_on++;
+    #(SETTLE);
+    stats = {pstat, nstat, vstat, dstat};
+    if (legs_on_edge == 0 && stats !== 12'b0) legs_on_edge = edges_on;
+  end
+
+  task automatic to_edge(int edge_number);
+    while (edges_on < edge_number) begin
+      @(negedge clk);
+      #1;
+    end
+  endtask
+
+  // A set of readings, P, N, V and D, two bits each
+  function automatic logic [7:0] r4(int p, int n, int v, int d);
+    return {2'(p), 2'(n), 2'(v), 2'(d)};
+  endfunction
+
+  task automatic set_readings(logic [7:0] set);
+    set_flags(set[7:6], set[5:4], set[3:2], set[1:0]);
+  endtask
+
+  task automatic expect_stats(logic [11:0] want, string what);
+    logic [11:0] got;
+    got = {pstat, nstat, vstat, dstat};
+    checks++;
+    if (got !== want) begin
+      failures++;
+      $display("%t %s: stat %b %b %b %b, expected %b %b %b %b", $realtime, what,
+               got[11:9], got[8:6], got[5:3], got[2:0], want[11:9], want[8:6], want[5:3], want[2:0]);
+    end
+  endtask
+
+  task automatic expect_range(logic want, string what);
+    checks++;
+    if (range_1v8 !== want) begin
+      failures++;
+      $display("%t %s: range_1v8 %b, expected %b", $realtime, what, range_1v8, want);
+    end
+  endtask
+
+  // Drives a restart from just after OE (or power-good) rises: held for the two held-off
+  // ramp periods, first for the reading at the seventh CLK falling edge and second for
+  // the one at the ninth. Every output must read 000 after the eighth edge, and the legs
+  // come on at the ninth with the codes that the model gives.
+  task automatic restart_window(logic [7:0] held, logic [7:0] first, logic [7:0] second,
+                                string what);
+    set_readings(held);
+    to_edge(5);
+    set_readings(first);
+    to_edge(7);
+    set_readings(second);
+    to_edge(8);
+    #(SETTLE);
+    expect_stats(12'b0, {what, ", eighth edge"});
+    to_edge(9);
+    #(SETTLE);
+    checks++;
+    if (legs_on_edge != 9) begin
+      failures++;
+      $display("%t %s: legs on after edge %0d, expected 9", $realtime, what, legs_on_edge);
+    end
+  endtask
+
+  // OE low for a number of CLK cycles, and up again; the detectors are off meanwhile,
+  // so the range detector reads 3.3 V and the flags read whatever they were left at.
+  task automatic oe_low(int low_cycles, logic [7:0] flags_off);
+    `ASYNC(oe, 1'b0)
+    range_3v3 = 1'b1;
+    set_readings(flags_off);
+    repeat (low_cycles) begin
+      @(negedge clk);
+      #(SETTLE);
+      expect_stats(12'b0, "OE low");
+    end
+    `ASYNC(oe, 1'b1)
+    expect_stats(12'b0, "OE just up");
   endtask
 
   // Reset test
@@ -299,17 +419,24 @@ module tb_slew_encoder;
     `ASYNC(pgood, 1'b1)
     cycles(3);
 
-    // An extreme code starts again from typical when OE rises
+    // Codes and the range qualification outlast OE low
+    // P fast, N slow, V high (VDDIO at the top), D low, in the 1.8 V range.
     readings(8, 0, 2, 0);
-    expect_code(0, 0, "extreme before OE");
-    `ASYNC(oe, 1'b0)
+    `ASYNC(range_3v3, 1'b0)
     cycles(3);
-    `ASYNC(oe, 1'b1)
-    if ({pstat, nstat, vstat} !== 9'b011_011_011) begin
-      failures++;
-      $display("%t codes not typical when OE rises: %b %b %b", $realtime, pstat, nstat, vstat);
-    end
-    cycles(16);
+    expect_range(1'b1, "qualified before OE low");
+    expect_stats({3'b001, 3'b111, 3'b001, 3'b111}, "codes before OE low");
+    oe_low(10, r4(2, 0, 2, 0));
+    // The range detector's first strobe after OE: the kept qualification drives RANGE_1V8
+    // before any armed edge.
+    to_edge(1);
+    `ASYNC(range_3v3, 1'b0)
+    expect_range(1'b1, "kept qualification, before arm");
+    // Held-off readings on the far side move nothing, and the window confirms each code.
+    restart_window(r4(2, 0, 2, 0), r4(0, 2, 0, 2), r4(0, 2, 0, 2), "kept codes confirmed");
+    expect_stats({3'b001, 3'b111, 3'b001, 3'b111}, "kept codes at the ninth edge");
+    expect_range(1'b1, "kept qualification at the ninth edge");
+    cycles(8);
     // A named vector, because Icarus gives $isunknown of a concatenation as 1
     codes = {pstat, nstat, vstat, dstat};
     if ($isunknown(codes)) begin
@@ -317,20 +444,96 @@ module tb_slew_encoder;
       $display("%t codes not valid 16 cycles after OE", $realtime);
     end
 
-    // The first two readings after OE rises are held off
+    // Window correction, one step a reading
+    // P 0 reads typical then fast: back at 0. N 2 reads slow twice: confirmed.
+    // V 0 reads low twice (VDDIO moved to the bottom while disabled): corrected to 2.
+    // D 2 reads fast then typical: ends at typical.
+    oe_low(8, r4(1, 1, 1, 1));
+    `ASYNC(range_3v3, 1'b0)
+    restart_window(r4(1, 1, 1, 1), r4(1, 2, 2, 0), r4(0, 2, 2, 1), "correction");
+    expect_stats({3'b001, 3'b111, 3'b111, 3'b011}, "corrected codes at the ninth edge");
+    expect_code(2, 2, "kept 0 corrected to 2");
+    // P 0 reads invalid then slow: 2. N 2 reads fast twice: 0. V 2 confirmed.
+    // D 1 reads fast then slow: one step from the second reading, typical.
+    oe_low(9, r4(0, 0, 0, 0));
+    `ASYNC(range_3v3, 1'b0)
+    restart_window(r4(0, 0, 0, 0), r4(3, 0, 2, 0), r4(2, 0, 2, 2), "second correction");
+    expect_stats({3'b111, 3'b001, 3'b111, 3'b011}, "second correction at the ninth edge");
+    // After the window, the four-reading rule again
+    readings(3, 2, 0, 2, 2);
+    expect_code(3, 1, "three readings after the window");
+    readings(1, 2, 0, 2, 2);
+    expect_code(3, 2, "fourth reading after the window");
+    expect_stats({3'b111, 3'b001, 3'b111, 3'b111}, "fourth reading after the window");
+
+    // RESET while OE is low: the first enable counts four readings
     `ASYNC(oe, 1'b0)
     cycles(2);
+    `ASYNC(reset, 1'b1)
+    cycles(2);
+    `ASYNC(reset, 1'b0)
+    cycles(5);
     `ASYNC(oe, 1'b1)
-    readings(2, 0, 0, 0, 0);
-    readings(3, 0, 0, 0, 0);
-    expect_code(0, 1, "two held readings and three more");
-    if (pstat !== 3'b011) begin
+    `ASYNC(range_3v3, 1'b0)
+    restart_window(r4(1, 1, 1, 1), r4(0, 2, 0, 2), r4(0, 2, 0, 2), "first enable after RESET");
+    expect_stats({3'b011, 3'b011, 3'b011, 3'b011}, "typical at the ninth edge after RESET");
+    readings(1, 0, 2, 0, 2);
+    expect_stats({3'b011, 3'b011, 3'b011, 3'b011}, "third reading after RESET");
+    readings(1, 0, 2, 0, 2);
+    checks++;
+    if (edges_on != 13) begin
       failures++;
-      $display("%t P code moved on a held reading: %b", $realtime, pstat);
+      $display("%t fourth reading after RESET at edge %0d, expected 13", $realtime, edges_on);
     end
-    readings(1, 0, 0, 0, 0);
-    expect_code(0, 0, "fourth armed reading");
-    expect_code(3, 0, "fourth armed reading, D");
+    expect_stats({3'b001, 3'b111, 3'b001, 3'b111}, "fourth reading after RESET");
+
+    // Power-good low clears the codes and the range qualification
+    cycles(2);
+    expect_range(1'b1, "qualified before power-good low");
+    `ASYNC(pgood, 1'b0)
+    expect_range(1'b0, "power-good low");
+    cycles(8);
+    `ASYNC(pgood, 1'b1)
+    expect_range(1'b0, "power-good just up");
+    restart_window(r4(0, 2, 0, 2), r4(0, 2, 0, 2), r4(0, 2, 0, 2), "first enable after power-good");
+    expect_stats({3'b011, 3'b011, 3'b011, 3'b011}, "typical at the ninth edge after power-good");
+    expect_range(1'b1, "range qualified again by the ninth edge");
+    readings(2, 0, 2, 0, 2);
+    expect_stats({3'b001, 3'b111, 3'b001, 3'b111}, "fourth reading after power-good");
+
+    // EN and RESET during the window
+    oe_low(8, r4(1, 1, 1, 1));
+    `ASYNC(en, 1'b1)
+    expect_stats(12'b0, "EN before the ninth edge");
+    restart_window(r4(1, 1, 1, 1), r4(0, 2, 0, 2), r4(0, 2, 0, 2), "EN in the window");
+    expect_stats({4{3'b111}}, "EN at the ninth edge");
+    `ASYNC(en, 1'b0)
+    expect_stats({3'b001, 3'b111, 3'b001, 3'b111}, "kept codes after EN");
+    oe_low(8, r4(1, 1, 1, 1));
+    `ASYNC(reset, 1'b1)
+    expect_stats(12'b0, "RESET before the ninth edge");
+    restart_window(r4(1, 1, 1, 1), r4(0, 2, 0, 2), r4(1, 1, 1, 1), "RESET in the window");
+    expect_stats({4{3'b011}}, "RESET at the ninth edge");
+    `ASYNC(reset, 1'b0)
+    readings(3, 0, 2, 0, 2);
+    expect_code(0, 1, "three readings after RESET in the window");
+    readings(1, 0, 2, 0, 2);
+    expect_code(0, 0, "fourth reading after RESET in the window");
+    // A RESET pulse between the two window readings: the second reading counts as the
+    // first of four.
+    oe_low(8, r4(1, 1, 1, 1));
+    fork
+      restart_window(r4(1, 1, 1, 1), r4(1, 1, 1, 1), r4(0, 0, 0, 0), "RESET pulse in the window");
+      begin
+        to_edge(7);
+        `ASYNC(reset, 1'b1)
+        `ASYNC(reset, 1'b0)
+      end
+    join
+    expect_stats({4{3'b011}}, "typical after a RESET pulse in the window");
+    readings(3, 0, 0, 0, 0);
+    expect_code(0, 0, "three more readings after a RESET pulse in the window");
+    expect_code(3, 0, "three more readings after a RESET pulse in the window, D");
 
     // RANGE_1V8 qualifies only once armed, and falls with RANGE_3V3 between edges
     `ASYNC(range_3v3, 1'b1)
