@@ -51,6 +51,7 @@ module tb_slew_encoder;
   bit  model_kept;
   bit  model_low_once;
   bit  model_qualified;
+  int  window_readings = 0;
 
   function automatic int reading(logic fast, logic slow);
     if (fast && !slow) return 0;
@@ -97,6 +98,7 @@ module tb_slew_encoder;
                       reading(d_high, d_low)};
       model_read = !model_ramp && model_arm;
       if (model_read && reset === 1'b0) begin
+        if (model_kept && !model_ready) window_readings++;
         for (int g = 0; g < GROUPS; g++) begin
           if (model_kept && !model_ready) begin
             if (reading_now[g] > model_code[g]) model_code[g]++;
@@ -589,6 +591,7 @@ module tb_slew_encoder;
     end
 
     $display("checks = %0d", checks);
+    $display("window readings = %0d", window_readings);
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
     $finish;
