@@ -14,9 +14,9 @@ Rref vref_src vref 500
 * stimulus buffers on a supply of their own, so their current is not counted
 Vlogic logic 0 pwl(0 0 20n {vdd})
 Vclk clk_src 0 pulse(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)
-Vclkgate clk_gate 0 pwl(0 {vdd} 480n {vdd} 480.1n 0)
+Vclkgate clk_gate 0 pwl(0 {vdd} 340n {vdd} 340.1n 0)
 Vreset reset_src 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
-Voe oe_src 0 pwl(0 0 25n 0 25.1n {vdd} 480n {vdd} 480.1n 0)
+Voe oe_src 0 pwl(0 0 25n 0 25.1n {vdd} 340n {vdd} 340.1n 0)
 XGCLK clk_src clk_gate 0 0 logic logic clk sky130_fd_sc_hd__and2_1
 XBRST reset_src 0 0 logic logic reset sky130_fd_sc_hd__buf_2
 XBOE oe_src 0 0 logic logic oe sky130_fd_sc_hd__buf_2
@@ -33,21 +33,21 @@ Cload load 0 5p
 .control
 * a 1 ns step limit: the windows are averages over idle stretches, and each edge is
 * still resolved by the truncation-error control
-tran 1n 660n
+tran 1n 520n
 
-* detection running, codes settled, four CLK periods (two readings)
-meas tran ivdd_on avg i(vvdd) from=380n to=460n
-meas tran ivio_on avg i(vvio) from=380n to=460n
-meas tran iref_on avg i(vref) from=380n to=460n
+* detection running, codes settled (the last step comes at 280 ns), four CLK periods
+meas tran ivdd_on avg i(vvdd) from=255n to=335n
+meas tran ivio_on avg i(vvio) from=255n to=335n
+meas tran iref_on avg i(vref) from=255n to=335n
 let bias = -1e6*(ivdd_on+ivio_on+iref_on)
 let vref_current = -1e6*iref_on
 echo "bias_current_ua = $&bias"
 echo "vref_current_ua = $&vref_current"
 
 * disabled, CLK stopped
-meas tran ivdd_off avg i(vvdd) from=600n to=660n
-meas tran ivio_off avg i(vvio) from=600n to=660n
-meas tran iref_off avg i(vref) from=600n to=660n
+meas tran ivdd_off avg i(vvdd) from=460n to=520n
+meas tran ivio_off avg i(vvio) from=460n to=520n
+meas tran iref_off avg i(vref) from=460n to=520n
 let leakage = abs(1e6*(ivdd_off+ivio_off+iref_off))
 echo "disabled_leakage_ua = $&leakage"
 .endc
