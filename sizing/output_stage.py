@@ -61,7 +61,9 @@ MISREADS = {
 
 MAIN = ["tt", "ss_hot_low", "ff_cold_high", "sf", "fs"]
 CROSSED = ["ss_vddio_high", "ff_vddio_low"]
-PARTS = ["p0", "p1", "p2", "v0", "v1", "v2"]
+PARTS = ["p0", "p1", "p2", "v0", "v1", "v2", "v2n"]
+# the 1.8 V v2 and v2n parts have a faster GN pull-up than the others (spice/output_stage.sp)
+V2_GN_SCALE = 1.3
 
 
 def suffix(nominal):
@@ -104,6 +106,8 @@ def leg_sizes(legs, ratios):
     sizes = {}
     for part, (wp, wn) in legs.items():
         up, dn, *gate = ratios[part[-2:]]
+        if part in ("v2_18", "v2n_18"):
+            dn *= V2_GN_SCALE
         sizes[f"XL{part}"] = {"wp": wp, "wn": wn}
         sizes[f"XPD{part}"] = {"up": up * wp, "dn": dn * wn}
         if gate:
@@ -340,6 +344,9 @@ def split(tag="split", nominals=(1.8, 3.3), beta=0.9):
                             + [1 if voltage >= k else 0 for k in (1, 2)])
                 now = sum(legs[f"p{k}_{key}"][width] for k in range(process + 1))
                 now += sum(legs[f"v{k}_{key}"][width] for k in range(voltage + 1))
+                # v2n drives with v2 at every main corner, since V2 and D2 come only with N2 there
+                if voltage == 2:
+                    now += legs[f"v2n_{key}"][width]
                 wanted.append(now * (TARGET_VNS / outcomes[(corner, nominal)][slew]) ** (1 / beta))
                 print(f"{nominal:4.1f} V {side:9s} {corner:13s} code {process}{voltage}  "
                       f"{now:7.1f} um  {outcomes[(corner, nominal)][slew]:.3f} V/ns  needs {wanted[-1]:7.1f} um")

@@ -95,6 +95,31 @@ CwDN33 DN33 VSS 30f
 * (sizing/driver.py) and then from the slews of the output stage at the five corners
 * (sizing/output_stage.py, split). A pull-up is sized by its P or V code, a pull-down by its
 * N code and by V (3.3 V parts) or D (1.8 V parts).
+* The lowest voltage leg is split in two parts. The v2n part pulls up with v2, but pulls down
+* only while N reads slow too. At ff, 85 C and low supplies (P0 N1 V2 D2) the whole v2
+* pull-down made the fall lead the rise by 185 ps (1.8 V) and 102 ps (3.3 V), and no resizing
+* by code moves that case alone. At the locked corners V2 and D2 come only with N2, so they
+* see the whole leg. The split brought ff_hot_low to 5 ps (1.8 V) and 19 ps (3.3 V) on the
+* link bench.
+
+* v2n pull-down enables, D2 and N2 (1.8 V parts), V2 and N2 (3.3 V parts)
+* static, so minimum devices
+XA18N1 A18M NSTAT2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XA18N2 EN_N_v2n_18_N DSTAT2 A18M VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XA18P1 EN_N_v2n_18_N NSTAT2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XA18P2 EN_N_v2n_18_N DSTAT2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XA18IP EN_N_v2n_18 EN_N_v2n_18_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XA18IN EN_N_v2n_18 EN_N_v2n_18_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+XA33N1 A33M NSTAT2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XA33N2 EN_N_v2n_33_N VSTAT2 A33M VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XA33P1 EN_N_v2n_33_N NSTAT2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XA33P2 EN_N_v2n_33_N VSTAT2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XA33IP EN_N_v2n_33 EN_N_v2n_33_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XA33IN EN_N_v2n_33 EN_N_v2n_33_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+* wire load estimate
+CwEN18 EN_N_v2n_18 VSS 20f
+* wire load estimate
+CwEN33 EN_N_v2n_33 VSS 20f
 
 * 3.3 V parts
 XPDp0_33 UP33 DN33 PSTAT0 NSTAT0 PG_IO PG_IOB GP_p0_33 GN_p0_33 VDD VDDIO VSS predriver up=5.91 dn=3.8 rgp=2.49 rgn=5.8
@@ -102,13 +127,16 @@ XPDp1_33 UP33 DN33 PSTAT1 NSTAT1 PG_IO PG_IOB GP_p1_33 GN_p1_33 VDD VDDIO VSS pr
 XPDp2_33 UP33 DN33 PSTAT2 NSTAT2 PG_IO PG_IOB GP_p2_33 GN_p2_33 VDD VDDIO VSS predriver up=1.03 dn=0.76 rgp=14.2 rgn=29
 XPDv0_33 UP33 DN33 VSTAT0 VSTAT0 PG_IO PG_IOB GP_v0_33 GN_v0_33 VDD VDDIO VSS predriver up=5.91 dn=3.8 rgp=2.49 rgn=5.8
 XPDv1_33 UP33 DN33 VSTAT1 VSTAT1 PG_IO PG_IOB GP_v1_33 GN_v1_33 VDD VDDIO VSS predriver up=5.16 dn=2.51 rgp=2.85 rgn=8.8
-XPDv2_33 UP33 DN33 VSTAT2 VSTAT2 PG_IO PG_IOB GP_v2_33 GN_v2_33 VDD VDDIO VSS predriver up=7.47 dn=4.01 rgp=1.97 rgn=5.5
+XPDv2_33 UP33 DN33 VSTAT2 VSTAT2 PG_IO PG_IOB GP_v2_33 GN_v2_33 VDD VDDIO VSS predriver up=5.6 dn=3.01 rgp=2.62 rgn=7.34
+XPDv2n_33 UP33 DN33 VSTAT2 EN_N_v2n_33 PG_IO PG_IOB GP_v2n_33 GN_v2n_33 VDD VDDIO VSS predriver up=1.87 dn=1 rgp=7.87 rgn=22
 XLp0_33 DRAIN GP_p0_33 GN_p0_33 VDDIO VSS driver_leg wp=19.7 wn=8.45
 XLp1_33 DRAIN GP_p1_33 GN_p1_33 VDDIO VSS driver_leg wp=3.05 wn=1.52
 XLp2_33 DRAIN GP_p2_33 GN_p2_33 VDDIO VSS driver_leg wp=3.45 wn=1.69
 XLv0_33 DRAIN GP_v0_33 GN_v0_33 VDDIO VSS driver_leg wp=19.7 wn=8.45
 XLv1_33 DRAIN GP_v1_33 GN_v1_33 VDDIO VSS driver_leg wp=17.2 wn=5.57
-XLv2_33 DRAIN GP_v2_33 GN_v2_33 VDDIO VSS driver_leg wp=24.9 wn=8.91
+* v2 and v2n together are the 24.9/8.91 um leg of the split, 25% of it in v2n
+XLv2_33 DRAIN GP_v2_33 GN_v2_33 VDDIO VSS driver_leg wp=18.7 wn=6.68
+XLv2n_33 DRAIN GP_v2n_33 GN_v2n_33 VDDIO VSS driver_leg wp=6.23 wn=2.23
 
 * 1.8 V parts
 XPDp0_18 UP18B DN18 PSTAT0 NSTAT0 GP_p0_18 GN_p0_18 VDD VDDIO VSS predriver_1v8 up=5.1 dn=1.179
@@ -116,25 +144,31 @@ XPDp1_18 UP18B DN18 PSTAT1 NSTAT1 GP_p1_18 GN_p1_18 VDD VDDIO VSS predriver_1v8 
 XPDp2_18 UP18B DN18 PSTAT2 NSTAT2 GP_p2_18 GN_p2_18 VDD VDDIO VSS predriver_1v8 up=3.6 dn=0.679
 XPDv0_18 UP18B DN18 VSTAT0 DSTAT0 GP_v0_18 GN_v0_18 VDD VDDIO VSS predriver_1v8 up=4.86 dn=1.179
 XPDv1_18 UP18B DN18 VSTAT1 DSTAT1 GP_v1_18 GN_v1_18 VDD VDDIO VSS predriver_1v8 up=4.07 dn=1.017
-XPDv2_18 UP18B DN18 VSTAT2 DSTAT2 GP_v2_18 GN_v2_18 VDD VDDIO VSS predriver_1v8 up=7.13 dn=2.111
+* The v2 and v2n GN pull-ups are 0.0585 um per um of leg against 0.045 in the other parts.
+* Split at 0.045, the two parts' minimum-width request devices delayed the fall at
+* ss_hot_low by 52 ps (output stage alone, forced codes). With 0.0585 in v2n alone the rise
+* still led by 41 ps there (link bench).
+XPDv2_18 UP18B DN18 VSTAT2 DSTAT2 GP_v2_18 GN_v2_18 VDD VDDIO VSS predriver_1v8 up=2.14 dn=0.823
+XPDv2n_18 UP18B DN18 VSTAT2 EN_N_v2n_18 GP_v2n_18 GN_v2n_18 VDD VDDIO VSS predriver_1v8 up=4.99 dn=1.92
 XLp0_18 DRAIN GP_p0_18 GN_p0_18 VDDIO VSS driver_leg wp=85 wn=26.2
 XLp1_18 DRAIN GP_p1_18 GN_p1_18 VDDIO VSS driver_leg wp=41.2 wn=9.2
 XLp2_18 DRAIN GP_p2_18 GN_p2_18 VDDIO VSS driver_leg wp=60 wn=15.1
 XLv0_18 DRAIN GP_v0_18 GN_v0_18 VDDIO VSS driver_leg wp=81 wn=26.2
 XLv1_18 DRAIN GP_v1_18 GN_v1_18 VDDIO VSS driver_leg wp=67.8 wn=22.6
-XLv2_18 DRAIN GP_v2_18 GN_v2_18 VDDIO VSS driver_leg wp=118.8 wn=46.9
+* v2 and v2n together are the 118.8/46.9 um leg of the split, 70% of it in v2n
+XLv2_18 DRAIN GP_v2_18 GN_v2_18 VDDIO VSS driver_leg wp=35.6 wn=14.1
+XLv2n_18 DRAIN GP_v2n_18 GN_v2n_18 VDDIO VSS driver_leg wp=83.2 wn=32.8
 
 * pad bus and protection
 * 0.5 ohm of M4 from the leg drains to the pad
 * wire load estimate
 CwDRAIN DRAIN VSS 100f
 RBUS DRAIN PAD sky130_fd_pr__res_generic_m4 w=10 l=109
-* The pad's diode pair is the drain junctions of a gate-grounded NMOS and a gate-tied PMOS,
-* each drain 231 um2 and 206 um around like a 150 um2 ESD diode. The kit's pd2nw and pw2nd
-* diodes (and their _esd variants) stop the transient with a time step too small as soon
-* as the pad overshoots a rail and forward-biases them.
-XESDN PAD VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=231 as=8.7 pd=206 ps=32
-XESDP PAD VDDIO VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=231 as=8.7 pd=206 ps=32
+* The _esd cards, not the plain 05v5 ones: those give their series resistance per m2, so
+* a 150 um2 diode has pico-ohms in series and the transient stops at the first overshoot.
+* The _esd cards put 1.1 ohm outside the junction.
+XESDN VSS PAD sky130_fd_pr__diode_pw2nd_05v5_esd area=150 perim=206
+XESDP PAD VDDIO sky130_fd_pr__diode_pd2nw_05v5_esd area=150 perim=206
 * wire load estimate
 CwPAD PAD VSS 100f
 
