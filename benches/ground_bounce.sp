@@ -13,7 +13,7 @@ Vref vref_src 0 pwl(0 0 20n 1.2)
 Rref vref_src vref 500
 
 * stimulus on a supply of its own; all four take the same data
-* With oe_step = 1, OE rises only at 120 ns, and the legs come on at the ninth CLK falling
+* With oe_step = 1, OE rises only at 135 ns, and the legs come on at the ninth CLK falling
 * edge after it (300 ns), with DOUT low, onto loads that 1 kohm board resistors have parked
 * at VDDIO, so all four pull-downs start together on the typical code. The bounce is then
 * read over that step alone, because the data that follows at 360 ns comes before the codes
@@ -25,7 +25,7 @@ Rref vref_src vref 500
 Vlogic logic 0 pwl(0 0 20n {vdd})
 Vclk clk_src 0 pulse(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)
 Vreset reset_src 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
-Voe oe_src 0 pwl(0 0 {25n+95n*oe_step} 0 {25.1n+95n*oe_step} {vdd})
+Voe oe_src 0 pwl(0 0 {25n+110n*oe_step} 0 {25.1n+110n*oe_step} {vdd})
 Vdout dout_src 0 pwl(0 0 360n 0 360.1n {vdd} 365n {vdd} 365.1n 0 370n 0 370.1n {vdd}
 + 375n {vdd} 375.1n 0 380n 0 380.1n {vdd} 385n {vdd} 385.1n 0 390n 0 390.1n {vdd} 395n {vdd} 395.1n 0)
 XBCLK clk_src 0 0 logic logic clk sky130_fd_sc_hd__buf_2
