@@ -53,7 +53,7 @@ pytest: build
 signoff: build
 	@status=0; \
 	for config in $(CONFIGS); do \
-	    signoff run -j $$(nproc) $$config || status=1; \
+	    signoff run --release -j $$(nproc) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

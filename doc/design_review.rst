@@ -101,8 +101,8 @@ Second review
    * - S4
      - Without a RESET pulse, codes left at an extreme needed 16 or more cycles after OE rose.
      - medium
-     - OE low or power-good low loads the typical codes and clears the filter at once.
-     - encoder_bench case that starts from the extreme code and raises OE without RESET.
+     - First fixed by loading the typical codes at OE low, which R32 showed to send wrong edges after a re-enable. OE low now keeps the codes, and the two readings of the hold-off after OE rises confirm or correct them (R32, R36).
+     - encoder_bench cases that keep an extreme code across OE low and correct a kept 0 to 2 in the hold-off.
    * - S5
      - VDDIO hysteresis wider than the ripple left a set low flag only 29 mV from clearing at nominal 1.8 V.
      - medium
@@ -203,3 +203,48 @@ R12 to R22 come from simulations of the first cut, R23 to R27 from a reading of 
      - high
      - Benches run only at their rows' corners; the ripple code-change runs only in the 1.8 V range; the idle bench at a 1 ns step limit; ground_bounce at 50 ps; KLU with a relative pivot threshold of 0.1, without which the extracted detectors made a link run five times slower.
      - The CPU total of the last CI run in ``doc/design_notes.md``.
+
+Review of the signed-off buffer
+-------------------------------
+
+The buffer as it passed every locked row was reviewed by reading its netlists, benches and notes, with simulations at points between the locked corners. R28 to R31 belong to the work on the PVT cube and are not in this table. Figures for the covering rows are in the README results, from the named CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - OE low cleared every group to typical, so data sent after a re-enable left for 16 CLK cycles at the typical code: 0.686 V/ns at ss_hot_low and 1.83 V/ns at ff_cold_high (1.8 V range), 0.783 and 1.85 V/ns (3.3 V range), link bench with RESET held high.
+     - high
+     - OE low keeps the codes. Only RESET and power-good clear them. While OE is low every group reads 000 and PAD is in high impedance.
+     - Own rows oe_restart_bit_errors, oe_restart_slew_min, oe_restart_slew_max and oe_restart_off at ss_hot_low and ff_cold_high in both ranges (oe_restart bench, 8.25 CLK cycles disabled). encoder_bench.
+   * - R33
+     - On a machine whose Python had none of the project's packages, ``make sim`` stopped with "No module named 'gdstk'", because only ``.ci/run`` installed them.
+     - medium
+     - ``requirements.txt`` lists every package that the project imports, with its version, and ``make`` builds ``.venv`` from it before any target that runs Python. ``.ci/run`` calls ``make test`` as before.
+     - ``make sim`` on a clean clone with no Python packages installed.
+   * - R34
+     - The planted level shifter fault reran model_jitter at ten corner and range runs, about 65 CPU minutes of 268.
+     - medium
+     - The fault is aimed at the own row model_jitter_slow_3v3 (one model run at ss_hot_low, 3.3 V), and the exchanged comparator taps at code_typical_duty (four detector runs in place of 60). Device bypass is on in every configuration.
+     - The CPU figures of the final CI run in ``doc/design_notes.md``.
+   * - R35
+     - The analog configuration's code_distinct row set a VDDIO range, which no corner detector sees, so no bench of the drawn blocks alone could take it.
+     - medium
+     - The locked row sets no VDDIO range now. The detector bench of ``signoff/corner_detectors.toml`` is the drawn blocks' own deck (``benches/corner_detectors.sp``), and the own row code_distinct_drawn is gone.
+     - corner_detectors: SIGNOFF PASS.
+   * - R36
+     - Keeping the codes is not enough. OE low also cleared the range qualification, and the range detector holds RANGE_3V3 high until its first strobe, so after a re-enable in the 1.8 V range only the 3.3 V parts would drive for about 7 cycles (about 0.21 V/ns at ss_hot_low). A code kept across a disable can also be stale (VDDIO moved from 1.98 to 1.62 V).
+     - high
+     - OE low keeps the range qualification too (power-good alone clears it). After OE rises every group reads 000 until the ninth CLK falling edge, 8 to 9 cycles later. By then the range has been read and two readings have each stepped every kept code one step toward them, so a code kept at 0 reaches 2. Data is sent from 10 cycles after OE rises.
+     - Own rows oe_restart_legs_on (at most 9 cycles), and oe_restart_moved_v_before, oe_restart_moved_v and the oe_restart_moved slew and bit-error rows (ss_hot_low, VDDIO from 1.98 to 1.62 V while disabled). encoder_bench.
+   * - R39
+     - CI could not carry the restart rows and a finer detector step: about 181 CPU minutes after the release's cuts, 26 to 36 more for the restart and the detector step, against 200.
+     - high
+     - The restart runs on a bench of its own at the four corner and range runs and the moved case, with its first enable cut to the settled codes; device bypass; the idle bench a fifth shorter; the detector bench refines its step only around the decisions.
+     - The CPU figures of the final CI run in ``doc/design_notes.md``.

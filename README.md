@@ -106,7 +106,7 @@ The model starts at the DOUT pin with ideal edges. The transistor benches drive 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
 | DOUT | in | VDD | Data to send |
-| OE | in | VDD | High drives PAD. Low sets PAD to high impedance, stops the detectors, cuts every bias path and loads the typical codes |
+| OE | in | VDD | High drives PAD, from the ninth CLK falling edge after it rises. Low sets PAD to high impedance, stops the detectors and cuts every bias path; the codes and the range qualification are kept |
 | CLK | in | VDD | Detection clock, 50 MHz, 40 to 60% duty |
 | EN | in | VDD | Override, high turns every leg on |
 | RESET | in | VDD | Override, high forces the typical code and clears the code filter. EN wins over RESET |
@@ -116,7 +116,9 @@ The model starts at the DOUT pin with ideal edges. The transistor benches drive 
 | RANGE_1V8 | out | VDD | Qualified 1.8 V range, for further output stages |
 | VDD, VDDIO, VSS | supply | | VSS is the die ground shared by the core and the IO |
 
-Core VDD is 1.62 to 1.98 V and VDDIO is 1.62 to 1.98 V or 2.97 to 3.63 V, each independent of the other, from -40 to 85 C. Codes are valid within 16 CLK cycles after RESET falls or OE rises: every strobe waits for the first two readings, while the threshold taps settle, and a code then needs four agreeing readings. Every bench starts data after 16 cycles. RANGE_1V8 falls, without waiting for CLK, within 10 ns of VDDIO rising through the range trip (2.58 to 2.60 V).
+Core VDD is 1.62 to 1.98 V and VDDIO is 1.62 to 1.98 V or 2.97 to 3.63 V, each independent of the other, from -40 to 85 C. Codes are valid within 16 CLK cycles after RESET falls or power comes up: every strobe waits for the first two readings, while the threshold taps settle, and a code then needs four agreeing readings. The link benches start data after 16 cycles.
+
+OE low keeps the codes and the range qualification, and only RESET and power-good clear them. When OE rises again, PAD stays in high impedance until the ninth CLK falling edge, 8 to 9 cycles later. The range detector has been read by then, and the two readings after the hold-off have each moved every kept code one step toward them, so a code kept at 0 while VDDIO moved to the bottom of its range reads 2 when the legs come on. Send data from 10 CLK cycles after OE rises. The first enable after power-up or RESET also waits for the ninth edge, and its codes follow the four-reading rule. RANGE_1V8 falls, without waiting for CLK, within 10 ns of VDDIO rising through the range trip (2.58 to 2.60 V).
 
 A further output stage (spice/output_stage.sp) takes the twelve code bits and RANGE_1V8 from a culvert_outbuf and needs no detector of its own.
 
@@ -131,6 +133,7 @@ A further output stage (spice/output_stage.sp) takes the twelve code bits and RA
 | slow, or VDDIO or VDD low | 111 |
 | both flags set (invalid) | 011 |
 | OE low, or VDDIO power-good low | 000, at once |
+| after OE rises, until the ninth CLK falling edge | 000 |
 
 A reading comes every two CLK cycles. A code moves one step only after four successive readings agree, so VDDIO ripple cannot move it during data.
 
@@ -144,18 +147,19 @@ A reading comes every two CLK cycles. A code moves one step only after four succ
 | flow/encoder/ | The stock OpenROAD flow on sky130hd for the encoder (config.mk, constraint.sdc, run.py) |
 | model/ | The long-pattern model: characterisation decks, the stage equations and the model bench |
 | sizing/ | The ngspice sweeps (gm/ID, I-V and delay tables) that set the device sizes |
-| benches/ | ngspice decks (link, link_ripple, detector, idle, ground_bounce, power_up, vddio_ramp), the package fixture and the link pattern |
+| benches/ | ngspice decks (link, link_ripple, oe_restart, detector, corner_detectors, idle, ground_bounce, power_up, vddio_ramp), the link fixture, the package fixture and the generated link and restart stimulus |
 | tools/ | The link waveform and jitter measurement, the detector code rules and the gate-netlist writer |
 | tests/ | pytest tests of the measurement code and the model, the encoder testbench, and the planted faults (tests/faults/) |
 | crossings/ | The configuration for `make crossings`, outside CI |
-| signoff/ | The sign-off configuration, the locked specification limits and the pending list |
+| signoff/ | The sign-off configurations, the locked specification limits and the pending list |
+| requirements.txt | The Python packages that make installs into .venv |
 | doc/ | The datasheet, the design review tables, the design notes, the plots and their script (doc/plots.py) |
 
 ## Running it
 
-The project needs the SKY130 PDK under $PDK_ROOT, ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with its flow scripts under $FLOW_HOME, Python 3 with numpy, scipy, pytest and gdstk (matplotlib for the datasheet plots only), and `signoff`, the sign-off command. `signoff` judges every figure against the locked limits of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+The project needs the SKY130 PDK under $PDK_ROOT, ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with its flow scripts under $FLOW_HOME, Python 3.11 or later with its venv module, and `signoff`, the sign-off command. The Python packages that the project imports (numpy, scipy, gdstk, pytest and matplotlib) are listed with their versions in requirements.txt, and the first make target that needs them installs them from PyPI into .venv, whose python3 then leads PATH for every command that make runs. `signoff` judges every figure against the locked limits of the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
-The main job, the link bench at typical in both ranges (about 8 minutes, each run on one core):
+The main job, the link bench at typical in both ranges, with the two ripple runs and the crossed-supply run that rows of their own add at typical (about 8 minutes on five cores):
 
     make sim
 
@@ -163,6 +167,6 @@ The tests that CI runs (build from source, pytest, then `signoff run` on each co
 
     make test
 
-`.ci/run` installs what the tests need and calls `make test`. The sizing sweeps run with `make sizing` and write their tables under build/sizing/. `make layout` draws the corner detectors into build/gds/ (also part of `make build`), and `make crossings` runs the crossing corners outside CI (see doc/design_notes.md).
+`.ci/run` installs make and Debian's venv module where they are missing, checks that the tools are there, and calls `make test`. The sizing sweeps run with `make sizing` and write their tables under build/sizing/. `make layout` draws the corner detectors into build/gds/ (also part of `make build`), and `make crossings` runs the crossing corners outside CI (see doc/design_notes.md).
 
 The datasheet plots (doc/*.png except the layout pictures) are written from a finished `signoff run` by `python3 doc/plots.py build/signoff/culvert_outbuf doc`; the committed ones come from the CI run named under Results. The layout pictures come from `$PYTHON_EXE layout/plot.py build/gds doc/corner_detectors.png` and `$PYTHON_EXE layout/plot.py build/gds doc/threshold_divider.png threshold_divider`.

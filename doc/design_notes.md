@@ -66,7 +66,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **VDDIO strings with VDD absent.** With VDDIO up and VDD at 0 V the first cut drew 1.9 mA from VDDIO. Every VDDIO string and bias switch is now gated in the VDDIO domain by PG_IO from vddio_power_good, so it cannot close while VDD is absent.
 
-**Encoder over its cell budget.** The fourth group (DSTAT), the two-reading hold-off (ARM) and the unclocked range fall bring the encoder to 84 cells against the 80 of the plan. It is left at 84.
+**Encoder over its cell budget.** The fourth group (DSTAT), the two-reading hold-off (ARM) and the unclocked range fall bring the encoder to 84 cells against the 80 of the plan. It was left at 84, and the restart logic of the fourth cut brings it to 100 (below).
 
 ## Corner detectors
 
@@ -183,7 +183,7 @@ The whole of CI (`.ci/run` on a clean clone of commit 89d95a8, 8 cores) took 33 
 
 ## Output stage, found outside the tree
 
-Both fixes below were found and checked on a copy of the tree while the whole of CI ran on this commit, and are not in spice/output_stage.sp yet, because every bench would need the whole of CI again.
+Both fixes below were first found and checked on a copy of the tree while the whole of CI ran on commit 5307808. They were rebuilt into spice/output_stage.sp in the fourth cut (below), where their final figures are.
 
 **Kit diode models stop the transient, the cause.** The plain 05v5 cards of pd2nw and pw2nd take area and perim in um2 and um and scale the junction capacitance and saturation current per um2, but give the series resistance per m2 (981e-12 for pw2nd, 600e-12 for pd2nw), so a 150 um2 diode has a few pico-ohm in series, its current is lost in rounding (steps of 30 uA on a DC sweep), and the transient cannot converge; `klu pivrel=0.1` does not change that, and an area given as the kit's xschem symbols give it (1e12 for 1 um2) makes the operating point fail. The _esd variants set the internal resistance to zero and put 1.1 ohm outside, and they run: sky130_fd_pr__diode_pw2nd_05v5_esd and sky130_fd_pr__diode_pd2nw_05v5_esd with area=150 and perim=206 clamp a pad driven 2 V past each rail through 50 ohm at VDDIO + 0.81 to 1.07 V and at -0.77 to -0.91 V (tt, ff at 85 C, ss at -40 C, sf and fs, VDDIO 1.62 and 3.63 V), where the plain cards stop in every case. With them the link bench at tt gives 0 bit errors, eyes of 99.96% and 98.64%, slews of 1.12 to 1.15 and 1.14 to 1.15 V/ns and rise against fall of 4 and 8 ps (1.8 and 3.3 V), and power_up at tt at most 0.27 uA.
 
