@@ -194,3 +194,36 @@ Both fixes below were first found and checked on a copy of the tree while the wh
 **CI with the model, the flow and four faults.** `.ci/run` on clean clones took 205.6 CPU minutes and 30 minutes of wall time (commit 5307808, three faults counted, another process beside it for part of the run), 276.4 and 40 (897ac4e) and 267.6 and 39 (5515829), user and system time of the whole run on 8 cores. The last two hold the same benches; the budget of 200 is missed and stays in signoff/pending.
 
 **Device bypass.** With `bypass=1` in the ngspice options a whole link run at tt, 1.8 V took 336 against 382 CPU s (12% less, both runs side by side under the same load), with the same timepoints; the slews moved by under 0.03%, the jitter without ripple from 25.2 to 26.1 ps and rise against fall from 11.5 to 11.8 ps. It was not taken into this commit, because every row would need the whole of CI again. The 360 ns preamble alone took 180 CPU s at the 0.1 ns step limit and about 25% less at 1 ns, but ngspice keeps one step limit for a whole run.
+
+# Fourth cut: the release
+
+## Encoder and the re-enable
+
+**Wrong edges after a re-enable.** OE low cleared every group to typical, so data sent after OE rose again left for up to 16 CLK cycles at the typical code, 0.686 to 1.85 V/ns at the extreme corners (link bench with RESET held high). OE low also cleared the range qualification, so in the 1.8 V range only the 3.3 V parts would have driven until it qualified again. OE low now keeps the codes and the range qualification (RESET and power-good clear the codes, power-good alone the range), every group reads 000 until the ninth CLK falling edge after OE rises, and while kept codes are waiting each of the two readings of that window steps every code one step toward it. The encoder grows from 84 to 100 cells (24 flip-flops). encoder_bench checks the kept codes across 8 to 10 cycles of OE low, the exact edge at which the legs come on, a kept 0 corrected to 2, a kept 2 confirmed, the four-reading rule after RESET and after power-good, EN and RESET inside the window, and power-good clearing everything. The oe_restart bench (first enable until the codes have settled, 8.25 cycles disabled, 16 bits from 10 cycles after OE rises again) read the legs on 8.80 cycles after OE at ss_hot_low, 1.8 V, with slews of 1.099 to 1.117 V/ns, and with VDDIO moved from 1.98 to 1.62 V while disabled V went from high before the disable to low after it, with the legs on after 8.81 cycles and slews of 1.098 to 1.117 V/ns (`signoff sim` at ss_hot_low, commit eec953c with the output stage of the third cut). At ff_cold_high, 3.3 V, the legs came on after 8.77 cycles and the slews were 1.127 to 1.134 V/ns (commit 3c2db70).
+
+**The OE-step bounce row no longer saw its step.** With the hold-off, the legs of ground_bounce's OE-step run came on nine CLK falling edges after OE, at 281 ns with OE at 120 ns, while the row reads the bounce from 295 ns, so it read 8.5 mV of nothing (ff_cold_high, 3.3 V, commit 3c2db70). OE now rises at 135 ns and the legs come on at 300 ns, and the step reads 73.4 mV (same run with the new OE time). It read 94.4 mV before the hold-off, when OE switched the legs and the predriver enables at once.
+
+## Output stage
+
+**Kit ESD diodes at the pad.** The pad pair is sky130_fd_pr__diode_pw2nd_05v5_esd (anode VSS, cathode PAD) and sky130_fd_pr__diode_pd2nw_05v5_esd (anode PAD, cathode VDDIO), each with area 150 and perim 206, in place of the drain-junction stand-ins. On the power_up bench at tt the highest current went from 0.16 to 0.30 uA (VDD rail, 3.3 V range), and every current roughly doubled, VREF's included. We have not looked into the cause, and every row stays under 1 uA.
+
+**Rise against fall at ff, 85 C and low supplies.** At ff_hot_low the codes are P0 N1 V2 D2, and the fall led the rise by 185 ps (1.8 V) and 102 ps (3.3 V). The pull-up had lost its P legs, while the pull-down kept the typical N legs and gained every low-supply leg. Legs add by code, so no resizing moves this case alone, but at every locked corner V2 and D2 come only with N2. The lowest voltage leg is therefore split in two parts. The new part (v2n) pulls up with v2 but pulls down only while N also reads slow (D2 and N2 for the 1.8 V parts, V2 and N2 for the 3.3 V parts, through two static AND gates on VDD), and holds 70% of the 1.8 V leg and 25% of the 3.3 V leg. At 0.045 um of GN pull-up per um of leg, the minimum-width request devices of the split 1.8 V parts delayed the fall at ss_hot_low by 52 ps (output stage alone, forced codes). With 0.0585 on v2n alone the link bench gave 41 ps there, and with 0.0585 on both 1.8 V v2 parts 11 ps. Link bench, one run each in the crossings configuration, commit c340d78:
+
+| Case | 1.8 V range | 3.3 V range |
+|---|---|---|
+| ff_hot_low, rise against fall | 5 ps | 19 ps |
+| Five locked corners, rise against fall | 5 to 29 ps | 6 to 38 ps |
+| Slews, all twelve runs | 1.03 to 1.18 V/ns | 1.13 to 1.23 V/ns |
+| Eye, all twelve runs | at least 99.93% | at least 97.67% |
+
+There were no bit errors. The 3.3 V runs other than fs were made with 0.0585 on v2n alone, which in that range changes only a 1.8 V part that is held off. ground_bounce at ff_cold_high read 85.5 mV (1.8 V) and 95.4 mV (3.3 V).
+
+**A code mix outside the locked corners.** In the ripple run at tt with VDDIO at 0.95 of nominal (1.8 V range) V reads low and D nominal, and the rise led the fall by 116 ps with the 100 mV of ripple (link bench, commit c340d78). No row holds rise against fall there. It belongs to the work on the PVT cube, where rise and fall must match over every code mix.
+
+## Simulation time
+
+**Device bypass.** `bypass=1` took a link run at tt, 1.8 V from 475 to 435 CPU s and a ground_bounce run at ff_cold_high, 3.3 V from 612 to 535 CPU s, with the slews within 0.03%, the bounce from 95.07 to 94.71 mV, and rise against fall from 12.4 to 13.1 ps (direct ngspice runs of signoff's decks, commit f617adf, several other runs on the machine). It is on in every configuration.
+
+**Tried and not taken.** A trapezoidal damping factor of `xmu=0.45` took a further 11% off the link run and cut the rejected time points by a quarter, but it damped the package ringing too: the bounce fell by 5% (94.7 to 90.4 mV), which would read the 150 mV row low. Link step limits of 0.2 and 0.3 ns took 7 and 8% off, and moved rise against fall by -3.4 to +1.1 ps and the jitter by up to 6 ps. The ringing of the 1 nH supply pins is what makes the preamble costly: with the pins' inductance replaced by resistors for a test, a 200 ns preamble took 102 in place of 162 CPU s and rejected 148 in place of 926 time points.
+
+**Shorter idle bench.** The idle bench measures detection from 255 to 335 ns and disables the buffer at 340 ns in place of 480 ns, so a run is 520 ns long in place of 660 ns. At tt, 1.8 V it reads 175.0 uA of bias (170.8 uA in the CI run of 5307808, before the fourth cut's changes).
