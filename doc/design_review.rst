@@ -222,7 +222,7 @@ The buffer as it passed every locked row was reviewed by reading its netlists, b
      - OE low cleared every group to typical, so data sent after a re-enable left for 16 CLK cycles at the typical code: 0.686 V/ns at ss_hot_low and 1.83 V/ns at ff_cold_high (1.8 V range), 0.783 and 1.85 V/ns (3.3 V range), link bench with RESET held high.
      - high
      - OE low keeps the codes. Only RESET and power-good clear them. While OE is low every group reads 000 and PAD is in high impedance.
-     - Own rows oe_restart_bit_errors, oe_restart_slew_min, oe_restart_slew_max and oe_restart_off at ss_hot_low and ff_cold_high in both ranges (oe_restart bench, 8.25 CLK cycles disabled). encoder_bench.
+     - Own rows oe_restart_bit_errors, oe_restart_slew_min, oe_restart_slew_max and oe_restart_off at ss_hot_low and ff_cold_high, 3.3 V range, and the oe_restart_down and oe_restart_up rows at the same corners in the 1.8 V range (oe_restart bench, 8.25 CLK cycles disabled). encoder_bench.
    * - R33
      - On a machine whose Python had none of the project's packages, ``make sim`` stopped with "No module named 'gdstk'", because only ``.ci/run`` installed them.
      - medium
@@ -242,9 +242,9 @@ The buffer as it passed every locked row was reviewed by reading its netlists, b
      - Keeping the codes is not enough. OE low also cleared the range qualification, and the range detector holds RANGE_3V3 high until its first strobe, so after a re-enable in the 1.8 V range only the 3.3 V parts would drive for about 7 cycles (about 0.21 V/ns at ss_hot_low). A code kept across a disable can also be stale (VDDIO moved from 1.98 to 1.62 V).
      - high
      - OE low keeps the range qualification too (power-good alone clears it). After OE rises every group reads 000 until the ninth CLK falling edge, 8 to 9 cycles later. By then the range has been read and two readings have each stepped every kept code one step toward them, so a code kept at 0 reaches 2. Data is sent from 10 cycles after OE rises.
-     - Own rows oe_restart_legs_on (at most 9 cycles), and oe_restart_moved_v_before, oe_restart_moved_v and the oe_restart_moved slew and bit-error rows (ss_hot_low, VDDIO from 1.98 to 1.62 V while disabled). encoder_bench.
+     - Own rows oe_restart_legs_on (at most 9 cycles), the oe_restart_down rows (ss_hot_low, VDDIO from 1.98 to 1.62 V while disabled: V high before, low after, slews and bit errors) and the oe_restart_up rows (ff_cold_high, VDDIO from 1.62 to 1.98 V: V low before, high after). encoder_bench.
    * - R39
      - CI could not carry the restart rows and a finer detector step: about 181 CPU minutes after the release's cuts, 26 to 36 more for the restart and the detector step, against 200.
      - high
-     - The restart runs on a bench of its own at the four corner and range runs and the moved case, with its first enable cut to the settled codes; device bypass; the idle bench a fifth shorter; the detector bench refines its step only around the decisions.
+     - The restart runs on a bench of its own in four runs, the two 1.8 V ones with VDDIO moved while disabled, so that the moved case needs no run of its own, and its first enable ends once the codes have settled; device bypass; the idle bench a fifth shorter; the detector bench refines its step only around the decisions.
      - The CPU figures of the final CI run in ``doc/design_notes.md``.
