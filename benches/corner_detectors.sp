@@ -51,6 +51,10 @@ Cwtvh1 tvh1 0 30f
 Cwtvl0 tvl0 0 30f
 Cwtvl1 tvl1 0 30f
 
+* time-step grid over each counted decision, the same as in the detector bench
+Vstep stepgrid 0 pwl(0 0 0.4n 0 0.9n 0 1.4n 0 1.9n 0 2.4n 0 2.9n 0 3.4n 0 3.9n 0 4.4n 0 40n 0) td=160n r=0
+Rstep stepgrid 0 1meg
+
 .control
 save vdd vref oe p_fast p_slow n_fast n_slow xp.pramp xn.nramp tph0 tph1 tpl0 tpl1 tnh0 tnh1 tnl0 tnl1
 tran 100p 288n 0 1n

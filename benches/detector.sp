@@ -58,8 +58,17 @@ Cwtvh1 tvh1 0 30f
 Cwtvl0 tvl0 0 30f
 Cwtvl1 tvl1 0 30f
 
+* time-step grid
+* Every corner of Vstep is a breakpoint, after which ngspice restarts with a short step. The corners
+* sit every 0.5 ns from 0.4 to 4.4 ns after each counted CLK rise (160 ns on), where the comparators
+* strobe and resolve. With the 1 ns step limit alone, ngspice took the latches through regeneration
+* in steps of 0.22 ns, and at sf some V and D readings went against their inputs. A 0.2 ns limit over
+* the whole run also cures it, at about 30% more CPU against 3% for the grid.
+Vstep stepgrid 0 pwl(0 0 0.4n 0 0.9n 0 1.4n 0 1.9n 0 2.4n 0 2.9n 0 3.4n 0 3.9n 0 4.4n 0 40n 0) td=160n r=0
+Rstep stepgrid 0 1meg
+
 .control
-save vdd vref oe p_fast p_slow n_fast n_slow v_high v_low d_high d_low xp.pramp xn.nramp xvlevel.tap xdlevel.tap xrange.tap
+save vdd vref oe range_3v3 p_fast p_slow n_fast n_slow v_high v_low d_high d_low xp.pramp xn.nramp xvlevel.tap xdlevel.tap xrange.tap
 + tph0 tph1 tpl0 tpl1 tnh0 tnh1 tnl0 tnl1 tvh0 tvh1 tvl0 tvl1 i(vrefs)
 tran 100p 288n 0 1n
 
@@ -73,6 +82,7 @@ meas tran vh find v(v_high) at=287n
 meas tran vl find v(v_low) at=287n
 meas tran dh find v(d_high) at=287n
 meas tran dl find v(d_low) at=287n
+meas tran range_read find v(range_3v3) at=287n
 
 * the flags that pick each comparator's tap for the last decision
 meas tran pf_last find v(p_fast) at=279n
@@ -119,7 +129,7 @@ meas tran vph_d5 find v(tph0) at=240n
 meas tran vph_d6 find v(tph0) at=280n
 meas tran iref_avg avg i(vrefs) from=40n to=280n
 
-* flag levels for the post script, which turns them into codes
+* flag levels and the range for the post script and the model, which turn them into codes
 echo "vdd = $&vdd_read" > detector_flags.txt
 echo "p_fast = $&pf" >> detector_flags.txt
 echo "p_slow = $&ps" >> detector_flags.txt
@@ -129,6 +139,7 @@ echo "v_high = $&vh" >> detector_flags.txt
 echo "v_low = $&vl" >> detector_flags.txt
 echo "d_high = $&dh" >> detector_flags.txt
 echo "d_low = $&dl" >> detector_flags.txt
+echo "range_3v3 = $&range_read" >> detector_flags.txt
 
 * Each comparator takes its outer tap while its flag is set, so the margin is read against
 * the tap that its flag selected for the last decision. The margins are ramp against tap: the

@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+import detcodes  # noqa: E402
 import linkmeas  # noqa: E402
 
 
@@ -79,19 +80,9 @@ def read_columns(path, required):
         raise SimulationError(str(error)) from error
 
 
-def read_figures(path):
-    """name = number lines that a deck echoed to a file."""
-    figures = {}
+def read_figures(path, names=()):
+    """name = number lines that a deck echoed to a file, which must give every one of names."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise SimulationError(f"cannot read {path}: {error}") from error
-    for line in lines:
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        try:
-            figures[match.group(1)] = float(match.group(2))
-        except (AttributeError, ValueError):
-            raise SimulationError(f"{path}: cannot read {line!r}") from None
-    return figures
+        return detcodes.read_values(path, names)
+    except detcodes.FlagError as error:
+        raise SimulationError(str(error)) from None

@@ -25,28 +25,27 @@ STEP_PS = 2.0
 EDGE_STEP_NS = 0.05
 
 
+def deck_body(text):
+    """The cards of a deck between its title line and .end, for spice.run to wrap."""
+    cards = text.splitlines()[1:]
+    while cards and not cards[-1].strip():
+        cards.pop()
+    if not cards or cards[-1].strip().lower() != ".end":
+        raise spice.SimulationError("the deck does not end with .end")
+    return "\n".join(cards[:-1])
+
+
 def read_codes(env):
     """Run the detector bench's deck on the corner and return its codes and the range read."""
-    deck = (spice.ROOT / "benches/detector.sp").read_text().splitlines()
-    body = "\n".join(deck[1:])
-    body = body.replace(".control", ".control\nsave range_3v3", 1)
-    body = body.replace(".endc", "meas tran range_read find v(range_3v3) at=287n\n"
-                        "echo \"range_3v3 = $&range_read\" > model_range.txt\n.endc", 1)
-    body = body.replace(".end\n", "\n").rstrip()
-    if body.endswith(".end"):
-        body = body[:-4]
+    body = deck_body((spice.ROOT / "benches/detector.sp").read_text())
     folder = spice.run("model_detector", body, env)
-    try:
-        levels = detcodes.read_flags(folder / "detector_flags.txt")
-    except detcodes.FlagError as error:
-        raise spice.SimulationError(str(error)) from error
+    levels = spice.read_figures(folder / "detector_flags.txt", ("vdd", "range_3v3") + detcodes.FLAGS)
     codes = detcodes.figures(levels)
     found = {group: codes[f"code_{group}"] for group in ("p", "n", "v", "d")}
     invalid = [group for group, value in found.items() if value == detcodes.INVALID]
     if invalid:
         raise spice.SimulationError(f"both flags set in {', '.join(invalid)}")
-    range_3v3 = spice.read_figures(folder / "model_range.txt")["range_3v3"] > levels["vdd"] / 2
-    return found, range_3v3
+    return found, levels["range_3v3"] > levels["vdd"] / 2
 
 
 def stat_nodes(codes):

@@ -140,6 +140,22 @@ def test_garbled_number_fails(tmp_path, garbled):
         detcodes.read_flags(path)
 
 
+def test_values_are_read_by_name(tmp_path):
+    path = tmp_path / "values.txt"
+    path.write_text("range_3v3 = 1.79\n\n vdd=1.62 \np_fast = -2e-05\n")
+    assert detcodes.read_values(path, ("vdd", "range_3v3")) == {"range_3v3": 1.79, "vdd": 1.62, "p_fast": -2e-05}
+    with pytest.raises(detcodes.FlagError):
+        detcodes.read_values(path, ("vdd", "v_low"))
+
+
+def test_zero_vdd_fails(tmp_path):
+    path = tmp_path / "detector_flags.txt"
+    found = levels()
+    found["vdd"] = 0
+    write(path, found)
+    with pytest.raises(detcodes.FlagError):
+        detcodes.read_flags(path)
+
 
 # P and N flags alone, for the corner_detectors bench
 

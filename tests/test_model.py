@@ -1,5 +1,6 @@
 """Known answers for the long-pattern model: linear driver, delay against VDDIO, table checks."""
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
+import detcodes  # noqa: E402
 import linkmeas  # noqa: E402
 from model import driver, spice, stage, tables  # noqa: E402
 
@@ -228,6 +230,32 @@ def test_figure_file_checks(tmp_path):
     path.write_text("range_3v3 = \n")
     with pytest.raises(spice.SimulationError):
         spice.read_figures(path)
+
+
+@pytest.mark.parametrize("text", ["range_3v3 = nan\n", "range_3v3 = inf\n", "range_3v3: 1.79\n", "vdd = 1.8\n"])
+def test_figure_file_fails_on_a_bad_or_absent_figure(tmp_path, text):
+    path = tmp_path / "figures.txt"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        spice.read_figures(path, ("range_3v3",))
+
+
+def test_figure_file_must_exist(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_figures(tmp_path / "absent.txt")
+
+
+def test_deck_body_drops_the_title_and_end():
+    deck = "title line\nR1 a 0 1k\n.control\ntran 1n 10n\n.endc\n.end\n\n"
+    assert stage.deck_body(deck) == "R1 a 0 1k\n.control\ntran 1n 10n\n.endc"
+    with pytest.raises(spice.SimulationError):
+        stage.deck_body("title line\nR1 a 0 1k\n.endc\n")
+
+
+def test_detector_deck_writes_what_the_model_reads():
+    deck = (ROOT / "benches/detector.sp").read_text()
+    written = re.findall(r'(?m)^echo "(\w+) = \$&\w+" >>? detector_flags\.txt$', deck)
+    assert {"vdd", "range_3v3", *detcodes.FLAGS} <= set(written)
 
 
 def test_model_needs_signoff_environment(monkeypatch):

@@ -46,12 +46,12 @@ def figures(levels):
 PN_FLAGS = ("p_fast", "p_slow", "n_fast", "n_slow")
 
 
-def read_levels(path, names):
-    """Levels of the named flags, and VDD, from a file of 'name = value' lines."""
+def read_values(path, names=()):
+    """Numbers from a file of 'name = value' lines, which must give every one of names."""
     path = Path(path)
     if not path.is_file():
         raise FlagError(f"{path}: missing")
-    levels = {}
+    values = {}
     for line in path.read_text().splitlines():
         if not line.strip():
             continue
@@ -62,10 +62,16 @@ def read_levels(path, names):
             value = math.nan
         if not math.isfinite(value):
             raise FlagError(f"{path}: cannot read {line!r}")
-        levels[match.group(1)] = value
-    missing = [name for name in ("vdd",) + tuple(names) if name not in levels]
+        values[match.group(1)] = value
+    missing = [name for name in names if name not in values]
     if missing:
         raise FlagError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def read_levels(path, names):
+    """Levels of the named flags, and VDD."""
+    levels = read_values(path, ("vdd",) + tuple(names))
     if levels["vdd"] <= 0:
         raise FlagError(f"{path}: VDD is {levels['vdd']}")
     return levels

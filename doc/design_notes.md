@@ -179,7 +179,21 @@ The whole of CI (`.ci/run` on a clean clone of commit 89d95a8, 8 cores) took 33 
 
 **Slow 3.3 V tap at ss and -40 C.** At ss_cold_low in the 3.3 V range, V read high at VDDIO 2.97 V: the 3.3 V string's tap read 0.981 V instead of 0.81 V, because its eleven lvt diodes, deep in weak inversion at ss and -40 C, could not pull the tap back from the speed-up capacitor and the comparators' kick. With the poly strings (3.3 V range: six segments above the tap and three below, 264 kohm, 12.5 uA at tt; 1.8 V range: three and three, 180 kohm, 10 uA) the ratio no longer depends on corner or temperature, and the speed-up capacitor is gone. At ss_cold_low the tap reads 0.826 V at VDDIO 2.97 V, and V reads low in both ranges (detector bench, schematic strings, extracted detectors and divider). The kick still acts on the poly tap: the 12 x 12 um tap capacitor roughly balances it against the threshold side at tt (6 x 6 um moved the V low trip up by more than 70 mV, 17 x 17 um down by 36 mV), and at ss and -40 C the kick moves every V trip down by about 3.5% of nominal, which the trips near nominal absorb. The poly tap settles more slowly than the diodes did: 1.2 to 2.2% short at the first counted decision (4 to 6% at ss_cold_low) against 0.1% before, which the four-reading filter covers. The power_up bench at tt reads at most 0.16 uA on every row and idle 170.8 and 176.4 uA of bias (both ranges), so the strings' extra 4 to 5 uA stays inside the 200 uA.
 
-**Detector bench step limit.** At sf, 1.8 V, V and D read high in some detector runs with the tap 30 mV below the threshold, and nominal with a 0.1 ns step limit in place of the bench's 1 ns (run outside CI). No row at its own corner is affected, but the model takes its codes from the same deck; listed in signoff/pending.
+**Detector bench step limit.** At sf in the 1.8 V range, 27 of the 97 detector runs read V or D wrong at the bench's 1 ns step limit (high, low or both flags), although each misread input sat 24 mV or more inside both of its thresholds. They were mismatch samples 11, 14, 16, 20, 22, 24 and 26, on the VDDIO path also samples 2, 4, 7, 10 and 15, and the nominal part at 60% CLK duty and at VDD 1.62 V. The same runs read nominal at 0.2 and 0.1 ns, six of them also at 0.05 ns and two at 0.02 ns, so the comparators follow their inputs and the error was in the solution. In sample 11 at the decision at 160 ns, ngspice had grown its step to 0.22 ns by the time the strobe rose, while the latch outputs double about every 0.1 ns during regeneration. OP fell although the input pair had already pulled DN below DP, and V_HIGH set with the tap 30 mV below its threshold. A 0.5 ns limit makes it worse (35 of 220 runs wrong, three of them at sf in the 3.3 V range).
+
+Both decks (detector.sp and corner_detectors.sp) now hold a PWL source whose corners fall every 0.5 ns from 0.4 to 4.4 ns after each counted CLK rise. Each corner is a breakpoint, after which ngspice restarts with a short step, so the V and D latches regenerate in steps of 0.11 ns or less (sample 11 at sf). The window covers the P and N latches, which at ss_hot_low with VDD 1.62 V resolve up to 4.4 ns after the CLK rise (one first decision of N slow took 7.2 ns and still read as at 0.1 ns). The runs below cover sf (97 runs at 1.8 V, 7 at 3.3 V), tt with its 30 mismatch samples and their VDDIO-path runs (97 in each range), and ss_hot_low, ff_cold_high and fs (7 runs each in each range). The 0.5 and 0.2 ns limits ran on these without tt's VDDIO-path runs. A reading counts as unlike the reference if any flag differs at 287 ns or before the last decision (279 ns). CPU is the mean over 16 of those runs, each run at every setting in turn, two at a time on a shared machine.
+
+| Step control | Runs | Readings unlike 0.1 ns | CPU a run | Newton iterations a run |
+|---|---|---|---|---|
+| 1 ns limit (before) | 340 | 27, all sf at 1.8 V | 8.8 s | 5439 |
+| 0.5 ns limit | 220 | 35 | 9.4 s | 5827 |
+| 0.2 ns limit | 220 | 0 | 11.5 s | 7173 |
+| 0.1 ns limit (reference) | 340 | | 15.4 s | 10535 |
+| 1 ns limit, breakpoints every 0.5 ns | 340 | 0 | 9.1 s | 5535 |
+| 1 ns limit, breakpoints every 0.25 ns | 16 | 0 | 9.4 s | 5840 |
+| 1 ns limit, breakpoints every 1 ns | 97, sf at 1.8 V | 2 | | |
+
+At about 200 detector runs in CI the grid adds about a CPU minute, where a 0.2 ns limit would add about 9. The model's codes and figures at tt did not move (model bench, both ranges), and at sf in the 1.8 V range D now reads nominal in all 30 mismatch samples (24 before).
 
 ## Output stage, found outside the tree
 
