@@ -207,7 +207,7 @@ Both fixes below were first found and checked on a copy of the tree while the wh
 
 **CI with the model, the flow and four faults.** `.ci/run` on clean clones took 205.6 CPU minutes and 30 minutes of wall time (commit 5307808, three faults counted, another process beside it for part of the run), 276.4 and 40 (897ac4e) and 267.6 and 39 (5515829), user and system time of the whole run on 8 cores. The last two hold the same benches; the budget of 200 is missed and stays in signoff/pending.
 
-**Device bypass.** With `bypass=1` in the ngspice options a whole link run at tt, 1.8 V took 336 against 382 CPU s (12% less, both runs side by side under the same load), with the same timepoints; the slews moved by under 0.03%, the jitter without ripple from 25.2 to 26.1 ps and rise against fall from 11.5 to 11.8 ps. It was not taken into this commit, because every row would need the whole of CI again. The 360 ns preamble alone took 180 CPU s at the 0.1 ns step limit and about 25% less at 1 ns, but ngspice keeps one step limit for a whole run.
+**Device bypass.** With `bypass=1` in the ngspice options a whole link run at tt, 1.8 V took 336 against 382 CPU s (12% less, both runs side by side under the same load), with the same timepoints; the slews moved by under 0.03%, the jitter without ripple from 25.2 to 26.1 ps and rise against fall from 11.5 to 11.8 ps. It was not taken into that commit, because every row would have needed the whole of CI again, and is on in the fourth cut (below). The 360 ns preamble alone took 180 CPU s at the 0.1 ns step limit and about 25% less at 1 ns, but ngspice keeps one step limit for a whole run.
 
 # Fourth cut: the release
 
@@ -233,6 +233,30 @@ Both fixes below were first found and checked on a copy of the tree while the wh
 There were no bit errors. The 3.3 V runs other than fs were made with 0.0585 on v2n alone, which in that range changes only a 1.8 V part that is held off. ground_bounce at ff_cold_high read 85.5 mV (1.8 V) and 95.4 mV (3.3 V).
 
 **A code mix outside the locked corners.** In the ripple run at tt with VDDIO at 0.95 of nominal (1.8 V range) V reads low and D nominal, and the rise led the fall by 116 ps with the 100 mV of ripple (link bench, commit c340d78). No row holds rise against fall there. It belongs to the work on the PVT cube, where rise and fall must match over every code mix.
+
+## Crossings
+
+`make crossings` was run again, outside CI, with the fourth cut's output stage and encoder: the link and link_ripple runs on commit 2af7ba1, and the detector runs once more on commit 469d359, after the detector decks gained their breakpoints. No file that the link runs simulate changed between the two commits or after them (spice/, the link decks, rtl/ and crossings/). signoff's verdicts there mean nothing; the figures were read from the logs under build/crossings and build/crossings_det. Codes are P, N, V, D with 0 fast or high, 1 typical, 2 slow or low.
+
+| Crossing | Range | Codes | Bit errors | Eye % | Slews V/ns | Rise against fall ps | Jitter ps |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C, low supplies, low MIM (ss_cold_low) | 1.8 V | 2, 2, 2, 2 | 0 | 99.98 | 0.957 to 1.290 | **68** | 94 |
+| ss_cold_low | 3.3 V | 2, 2, 2, 2 | 0 | 99.93 | 1.446 to 1.470 | 48 | 74 |
+| ff, 85 C, low supplies, high MIM (ff_hot_low) | 1.8 V | 0, 1, 2, 2 | 0 | 99.92 | 1.028 to 1.161 | 4 | 16 |
+| ff_hot_low | 3.3 V | 0, 1, 2, 2 | 0 | 99.47 | 1.132 to 1.226 | 19 | 33 |
+| ss_hot_low with high MIM | 1.8 V | 2, 2, 2, 2 | 0 | 99.97 | 1.089 to 1.111 | 41 | 48 |
+| ss_hot_low with high MIM | 3.3 V | 2, 2, 2, 2 | 0 | 98.99 | 1.119 to 1.133 | 39 | 60 |
+| ff_cold_high with low MIM | 1.8 V | 0, 0, 0, 0 | 0 | 99.98 | 1.123 to 1.164 | 9 | 27 |
+| ff_cold_high with low MIM | 3.3 V | 0, 0, 0, 0 | 0 | 97.98 | 1.131 to 1.138 | 18 | 58 |
+| link_ripple, ss_hot_low, VDD 1.62 V, VDDIO 1.98 V | 1.8 V | 2, 2, 0, 2 | 0 | 97.4 | 1.121 to 1.323 | 27 | 108 |
+| link_ripple, ff_cold_high, VDD 1.98 V, VDDIO 1.62 V | 1.8 V | 0, 0, 2, 0 | 0 | 96.8 | 0.971 to 1.278 | 24 | 178 |
+
+The link rows are 64 bits without ripple; the last two rows are link_ripple (127 bits, 100 mV p-p of ripple). The detector bench gave the same codes in every case. The ff_hot_low case of the third cut (185 and 102 ps) is mended by the split leg, and the ss_cold_low case of the 3.3 V range (V read high, 0.76 V/ns) by the poly level strings.
+
+One failure and two thin margins, none of them at a locked corner:
+- ss_cold_low, 1.8 V: the fall leads the rise by 68 ps, against the 50 ps that the own row rise_fall_skew holds at the locked corners (36 ps on commit 85779f1). Every code reads slow there, so the driver carries every leg sized for 85 C at -40 C, and the pull-down gains more than the pull-up (falls at 1.29 V/ns, rises at 0.96 V/ns). The wider GN pull-up of the split 1.8 V parts speeds the fall further. This is the sensors' mis-tracking over temperature (the P ramp rises with temperature where the driver PMOS falls), which the work on the PVT cube takes up; it is not mended here.
+- ss_cold_low: the N ramp is 1.4 mV from its slow tap in both ranges. N reads slow, as it should at ss, but without margin.
+- ff_hot_low: the N ramp is 6.5 mV from its fast tap, reading typical.
 
 ## Simulation time
 
