@@ -163,7 +163,7 @@ The main job, the link bench at typical in both ranges, with the two ripple runs
 
     make sim
 
-The tests that CI runs (build from source, pytest, then `signoff run` on each configuration and the pending list):
+The tests that CI runs (build from source, pytest, then `signoff run --release` on each configuration, which allows nothing open, and the pending list):
 
     make test
 
