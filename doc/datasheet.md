@@ -1,13 +1,13 @@
 # culvert_outbuf datasheet
 
-culvert_outbuf is a single-bit output buffer in SKY130 for the pixel-data bus of imaging chips. It drives a 5 pF board load through the package at 200 Mb/s from a 1.8 V or a 3.3 V VDDIO and holds the 20-80% slew rate at the load between 0.8 and 1.6 V/ns at every process corner, supply and temperature. Two skew-inverter ramps read the process (P and N), two level detectors read VDDIO and core VDD, and an encoder turns the four readings into thermometer codes that switch legs of a segmented g5v0d10v5 driver. The buffer finds its codes within 16 CLK cycles after RESET falls or OE rises, and a code then moves one step only after four agreeing readings, so supply ripple during data does not move it.
+culvert_outbuf is a single-bit output buffer in SKY130 for the pixel-data bus of imaging chips. It drives a 5 pF board load through the package at 200 Mb/s from a 1.8 V or a 3.3 V VDDIO and holds the 20-80% slew rate at the load between 0.8 and 1.6 V/ns at every process corner, supply and temperature. Two skew-inverter ramps read the process (P and N), two level detectors read VDDIO and core VDD, and an encoder turns the four readings into thermometer codes that switch legs of a segmented g5v0d10v5 driver. The buffer finds its codes within 16 CLK cycles after RESET falls or power comes up, and a code then moves one step only after four agreeing readings, so supply ripple during data does not move it. OE low keeps the codes, and after OE rises again PAD stays in high impedance until the ninth CLK falling edge, while two readings confirm or correct every kept code.
 
 ## Pins
 
 | Pin | Direction | Domain | Range | Function |
 |---|---|---|---|---|
 | DOUT | in | VDD | 0 to VDD | Data to send |
-| OE | in | VDD | 0 to VDD | High drives PAD. Low puts PAD in high impedance, stops the detectors, cuts every bias path and loads the typical codes |
+| OE | in | VDD | 0 to VDD | High drives PAD from the ninth CLK falling edge after it rises. Low puts PAD in high impedance, stops the detectors and cuts every bias path, and keeps the codes and the range qualification |
 | CLK | in | VDD | 50 MHz, 40 to 60% duty | Detection clock, one reading every two cycles |
 | EN | in | VDD | 0 to VDD | Override, high turns every leg on |
 | RESET | in | VDD | 0 to VDD | Override, high forces the typical codes and clears the filter. EN wins over RESET |
@@ -45,48 +45,59 @@ The package model that every figure assumes is 2 nH and 0.2 ohm in series with e
 | EN high | 111 | |
 | both flags set (invalid) | 011 | |
 | OE low, or VDDIO power-good low | 000, at once | none: PAD in high impedance |
+| after OE rises, until the ninth CLK falling edge | 000 | none: PAD in high impedance |
 
-In the 1.8 V range the pull-down side of the voltage legs follows DSTAT and the pull-up side VSTAT; in the 3.3 V range both follow VSTAT.
+In the 1.8 V range the pull-down side of the voltage legs follows DSTAT and the pull-up side VSTAT; in the 3.3 V range both follow VSTAT. The lowest voltage leg of each part is split, and its second half pulls down only while N also reads slow, so that a fast P with a typical N at low supply (ff, 85 C) keeps rise and fall matched.
+
+## Enable and timing
+
+| Event | PAD | Codes |
+|---|---|---|
+| Power comes up, or RESET falls | drives from the ninth CLK falling edge after OE is high with power good | typical, then valid within 16 CLK cycles (four agreeing readings) |
+| OE falls | high impedance at once | kept, with the range qualification |
+| OE rises again | high impedance until the ninth CLK falling edge, 8 to 9 cycles later | each of the two readings before that edge moves every kept code one step toward it |
+
+Send data from 10 CLK cycles after OE rises. A code kept at one end of its range while VDDIO moved to the other end (1.98 to 1.62 V, say) has been corrected by then. RESET and power-good clear the codes, and only power-good clears the range qualification.
 
 ## Performance
 
-Every figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit 5307808. The transistor rows were simulated on the schematic with the two corner detectors and the threshold divider from their extracted layouts (C-only extraction by signoff); signoff labels them "on the schematic" because the other blocks are schematics with estimated wire loads. The model rows come from the Python model (model/), whose tables are simulated on the same netlists. Worst is the figure nearest its limit over every corner and range that the row names, and Where says at which.
+Every figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit 58c4460, which ended SIGNOFF PASS under `--release`. The transistor rows were simulated on the schematic with the two corner detectors and the threshold divider from their extracted layouts (C-only extraction by signoff); signoff labels them "on the schematic" because the other blocks are schematics with estimated wire loads. The model rows come from the Python model (model/), whose tables are simulated on the same netlists. Worst is the figure nearest its limit over every corner and range that the row names, and Where says at which.
 
 | Parameter | Limit | Worst | Unit | Where | Range of figures | Source |
 |---|---|---|---|---|---|---|
 | Bit errors over the 64-bit pattern at typical | at most 0 | 0 | bits | tt vddio_nom=1.8 | 0 to 0 | transistors, detectors and divider extracted |
 | Bit errors over the 64-bit pattern | at most 0 | 0 | bits | tt vddio_nom=1.8 | 0 to 0 | transistors, detectors and divider extracted |
-| Eye height at the load | at least 70 | 97.774 | % of VDDIO | ff_cold_high vddio_nom=3.3 | 97.774 to 99.975 | transistors, detectors and divider extracted |
-| Slowest edge, 1.8 V range | at least 0.8 | 1.0973 | V/ns | ss_hot_low vddio_nom=1.8 | 1.0973 to 1.1431 | transistors, detectors and divider extracted |
-| Fastest edge, 1.8 V range | at most 1.6 | 1.1792 | V/ns | sf vddio_nom=1.8 | 1.1181 to 1.1792 | transistors, detectors and divider extracted |
-| Slowest edge, 3.3 V range | at least 0.8 | 1.1287 | V/ns | ff_cold_high vddio_nom=3.3 | 1.1287 to 1.1515 | transistors, detectors and divider extracted |
-| Fastest edge, 3.3 V range | at most 1.6 | 1.1605 | V/ns | fs vddio_nom=3.3 | 1.1366 to 1.1605 | transistors, detectors and divider extracted |
+| Eye height at the load | at least 70 | 97.675 | % of VDDIO | ff_cold_high vddio_nom=3.3 | 97.675 to 99.979 | transistors, detectors and divider extracted |
+| Slowest edge, 1.8 V range | at least 0.8 | 1.0913 | V/ns | ss_hot_low vddio_nom=1.8 | 1.0913 to 1.1391 | transistors, detectors and divider extracted |
+| Fastest edge, 1.8 V range | at most 1.6 | 1.1757 | V/ns | sf vddio_nom=1.8 | 1.1126 to 1.1757 | transistors, detectors and divider extracted |
+| Slowest edge, 3.3 V range | at least 0.8 | 1.1261 | V/ns | ff_cold_high vddio_nom=3.3 | 1.1261 to 1.1453 | transistors, detectors and divider extracted |
+| Fastest edge, 3.3 V range | at most 1.6 | 1.1546 | V/ns | fs vddio_nom=3.3 | 1.134 to 1.1546 | transistors, detectors and divider extracted |
 | Every code reads fast or high | at most 0 | 0 | code | ff_cold_high vddio_nom=1.8 | 0 to 0 | transistors, detectors and divider extracted |
 | Every code reads slow or low | at least 2 | 2 | code | ss_hot_low vddio_nom=1.8 | 2 to 2 | transistors, detectors and divider extracted |
 | P, N and V codes all read typical in every mismatch sample | at least 3 | 3 | codes | tt vddio_nom=1.8 sample 1 | 3 to 3 | transistors, detectors and divider extracted |
 | P and N codes differ at the skewed corners | at least 1 | 1 | code | sf vddio_nom=1.8 | 1 to 1 | transistors, detectors and divider extracted |
-| Peak VSSIO bounce, four buffers switching together | at most 150 | 95.072 | mV | ff_cold_high vddio_nom=3.3 | 83.51 to 95.072 | transistors, detectors and divider extracted |
-| Detector and bias current, output idle | at most 200 | 176.44 | uA | tt vddio_nom=3.3 | 170.76 to 176.44 | transistors, detectors and divider extracted |
-| Supply leakage with the output disabled, ff at 85 C (missed, stretch) | at most 1 | 8.2224 | uA | ff_cold_high temp=85 vddio_nom=3.3 | 7.9049 to 8.2224 | transistors, detectors and divider extracted |
-| Peak-to-peak jitter, 127-bit PRBS, 100 mV p-p at 10 MHz on VDDIO (model) | at most 250 | 160.61 | ps | ff_cold_high vddio_nom=1.8 | 81.273 to 160.61 | model |
-| Model slew rate against the transistors | at most 10 | 0.71862 | % | tt vddio_nom=3.3 | 0.1667 to 0.71862 | model |
+| Peak VSSIO bounce, four buffers switching together | at most 150 | 95.392 | mV | ff_cold_high vddio_nom=3.3 | 83.413 to 95.392 | transistors, detectors and divider extracted |
+| Detector and bias current, output idle | at most 200 | 180.89 | uA | tt vddio_nom=3.3 | 174.96 to 180.89 | transistors, detectors and divider extracted |
+| Supply leakage with the output disabled, ff at 85 C (missed, stretch) | at most 1 | 8.7364 | uA | ff_cold_high temp=85 vddio_nom=3.3 | 8.4195 to 8.7364 | transistors, detectors and divider extracted |
+| Peak-to-peak jitter, 127-bit PRBS, 100 mV p-p at 10 MHz on VDDIO (model) | at most 250 | 163.34 | ps | ff_cold_high vddio_nom=1.8 | 77.786 to 163.34 | model |
+| Model slew rate against the transistors | at most 10 | 0.72753 | % | tt vddio_nom=3.3 | 0.16371 to 0.72753 | model |
 | Self-checking encoder testbench | at most 0 | 0 | checks | tt | 0 to 0 | Icarus, RTL and mapped gates |
 | Unknown outputs after reset | at most 0 | 0 | outputs | tt | 0 to 0 | Icarus, RTL and mapped gates |
-| Worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 0.9552 | ns | tt | 0.9552 to 0.9552 | stock flow, slow and fast Liberty |
-| Worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.1346 | ns | tt | 0.1346 to 0.1346 | stock flow, slow and fast Liberty |
+| Worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 0.8499 | ns | tt | 0.8499 to 0.8499 | stock flow, slow and fast Liberty |
+| Worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.1305 | ns | tt | 0.1305 to 0.1305 | stock flow, slow and fast Liberty |
 | Routing and DRC violations after detailed route | at most 0 | 0 | violations | tt | 0 to 0 | stock flow, slow and fast Liberty |
 | Slow reading at ss, hot, low VDDIO with core VDD high | at least 2 | 2 | code | ss_hot_low vdd=1.98 vddio_nom=1.8 | 2 to 2 | transistors, detectors and divider extracted |
 | Fast reading at ff, cold, high VDDIO with core VDD low | at most 0 | 0 | code | ff_cold_high vdd=1.62 vddio_nom=1.8 | 0 to 0 | transistors, detectors and divider extracted |
 | Typical reading at 40% and 60% CLK duty | at least 3 | 3 | codes | tt clk_duty=0.4 vddio_nom=1.8 | 3 to 3 | transistors, detectors and divider extracted |
-| PAD current with VDDIO up and VDD held at 0 V for 1 us | at most 1 | 0.23706 | uA | sf vddio_nom=3.3 | 0.062792 to 0.23706 | transistors, detectors and divider extracted |
-| VDDIO current with VDD held at 0 V | at most 1 | 0.74201 | uA | sf vddio_nom=3.3 | 0.067666 to 0.74201 | transistors, detectors and divider extracted |
-| Current into the dead VDD rail with VDDIO up | at most 1 | 0.1605 | uA | tt vddio_nom=3.3 | 0.11471 to 0.1605 | transistors, detectors and divider extracted |
-| VREF current with VDD held at 0 V | at most 1 | 0.04132 | uA | fs vddio_nom=3.3 | 0.017738 to 0.04132 | transistors, detectors and divider extracted |
+| PAD current with VDDIO up and VDD held at 0 V for 1 us | at most 1 | 0.30298 | uA | sf vddio_nom=3.3 | 0.12027 to 0.30298 | transistors, detectors and divider extracted |
+| VDDIO current with VDD held at 0 V | at most 1 | 0.93937 | uA | sf vddio_nom=3.3 | 0.20583 to 0.93937 | transistors, detectors and divider extracted |
+| Current into the dead VDD rail with VDDIO up | at most 1 | 0.32319 | uA | sf vddio_nom=3.3 | 0.21481 to 0.32319 | transistors, detectors and divider extracted |
+| VREF current with VDD held at 0 V | at most 1 | 0.064535 | uA | fs vddio_nom=3.3 | 0.039675 to 0.064535 | transistors, detectors and divider extracted |
 | RANGE_1V8 qualifies while VDDIO dwells at 1.8 V | at least 1 | 1 | flag | ss_hot_low | 1 to 1 | transistors, detectors and divider extracted |
-| VDDIO at which RANGE_1V8 falls, rising at 2 V/us | at most 2.7 | 2.5973 | V | ss_hot_low | 2.5973 to 2.5973 | transistors, detectors and divider extracted |
-| VDDIO current at 3.63 V after the ramp, PAD parked high | at most 50 | 21.566 | uA | ss_hot_low | 21.566 to 21.566 | transistors, detectors and divider extracted |
-| Peak-to-peak TIE at VDDIO/2, 127-bit PRBS7, 100 mV p-p at 10 MHz on VDDIO (transistors) | at most 250 | 144.64 | ps | ss_hot_low vddio_nom=1.8 | 103.22 to 144.64 | transistors, detectors and divider extracted |
-| Rise against fall delay, DOUT to the load's VDDIO/2 crossing | at most 50 | 38.669 | ps | sf vddio_nom=3.3 | 7.739 to 38.669 | transistors, detectors and divider extracted |
+| VDDIO at which RANGE_1V8 falls, rising at 2 V/us | at most 2.7 | 2.5974 | V | ss_hot_low | 2.5974 to 2.5974 | transistors, detectors and divider extracted |
+| VDDIO current at 3.63 V after the ramp, PAD parked high | at most 50 | 21.583 | uA | ss_hot_low | 21.583 to 21.583 | transistors, detectors and divider extracted |
+| Peak-to-peak TIE at VDDIO/2, 127-bit PRBS7, 100 mV p-p at 10 MHz on VDDIO (transistors) | at most 250 | 140.81 | ps | ss_hot_low vddio_nom=1.8 | 104.89 to 140.81 | transistors, detectors and divider extracted |
+| Rise against fall delay, DOUT to the load's VDDIO/2 crossing | at most 50 | 37.9 | ps | fs vddio_nom=3.3 | 4.4053 to 37.9 | transistors, detectors and divider extracted |
 | Code changes during data with 100 mV p-p of ripple at 0.95 and 1.05 of nominal VDDIO | at most 0 | 0 | changes | tt ripple_mv=100 vddio_nom=1.8 vddio_scale=0.95 | 0 to 0 | transistors, detectors and divider extracted |
 | P reads slow with VDD 1.62 V against VDDIO 1.98 V | at least 2 | 2 | code | ss_hot_low vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 2 to 2 | transistors, detectors and divider extracted |
 | N reads slow with VDD 1.62 V against VDDIO 1.98 V | at least 2 | 2 | code | ss_hot_low vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 2 to 2 | transistors, detectors and divider extracted |
@@ -97,23 +108,39 @@ Every figure below comes from the `signoff run` inside `.ci/run` on a clean clon
 | V reads low with VDD 1.98 V against VDDIO 1.62 V | at least 2 | 2 | code | ff_cold_high vdd=1.98 vddio_nom=1.8 vddio_scale=0.9 | 2 to 2 | transistors, detectors and divider extracted |
 | D reads high with VDD 1.98 V against VDDIO 1.62 V | at most 0 | 0 | code | ff_cold_high vdd=1.98 vddio_nom=1.8 vddio_scale=0.9 | 0 to 0 | transistors, detectors and divider extracted |
 | Bit errors with VDD 1.62 V against VDDIO 1.98 V | at most 0 | 0 | bits | ss_hot_low vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 0 to 0 | transistors, detectors and divider extracted |
-| Slowest edge with VDD 1.62 V against VDDIO 1.98 V | at least 0.8 | 1.1971 | V/ns | ss_hot_low vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 1.1971 to 1.1971 | transistors, detectors and divider extracted |
-| Fastest edge with VDD 1.62 V against VDDIO 1.98 V | at most 1.6 | 1.231 | V/ns | ss_hot_low vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 1.231 to 1.231 | transistors, detectors and divider extracted |
+| Slowest edge with VDD 1.62 V against VDDIO 1.98 V | at least 0.8 | 1.1937 | V/ns | ss_hot_low vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 1.1937 to 1.1937 | transistors, detectors and divider extracted |
+| Fastest edge with VDD 1.62 V against VDDIO 1.98 V | at most 1.6 | 1.2237 | V/ns | ss_hot_low vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 1.2237 to 1.2237 | transistors, detectors and divider extracted |
 | Bit errors with VDD 1.98 V against VDDIO 1.62 V | at most 0 | 0 | bits | ff_cold_high vdd=1.98 vddio_nom=1.8 vddio_scale=0.9 | 0 to 0 | transistors, detectors and divider extracted |
-| Slowest edge with VDD 1.98 V against VDDIO 1.62 V | at least 0.8 | 1.1001 | V/ns | ff_cold_high vdd=1.98 vddio_nom=1.8 vddio_scale=0.9 | 1.1001 to 1.1001 | transistors, detectors and divider extracted |
-| Fastest edge with VDD 1.98 V against VDDIO 1.62 V | at most 1.6 | 1.1379 | V/ns | ff_cold_high vdd=1.98 vddio_nom=1.8 vddio_scale=0.9 | 1.1379 to 1.1379 | transistors, detectors and divider extracted |
+| Slowest edge with VDD 1.98 V against VDDIO 1.62 V | at least 0.8 | 1.0963 | V/ns | ff_cold_high vdd=1.98 vddio_nom=1.8 vddio_scale=0.9 | 1.0963 to 1.0963 | transistors, detectors and divider extracted |
+| Fastest edge with VDD 1.98 V against VDDIO 1.62 V | at most 1.6 | 1.1333 | V/ns | ff_cold_high vdd=1.98 vddio_nom=1.8 vddio_scale=0.9 | 1.1333 to 1.1333 | transistors, detectors and divider extracted |
 | D reads low at ss, hot, low supply | at least 2 | 2 | code | ss_hot_low vddio_nom=1.8 | 2 to 2 | transistors, detectors and divider extracted |
 | D reads high at ff, cold, high supply | at most 0 | 0 | code | ff_cold_high vddio_nom=1.8 | 0 to 0 | transistors, detectors and divider extracted |
 | D reads nominal in every mismatch sample | at least 1, at most 1 | 1 | code | tt vddio_nom=1.8 sample 1 | 1 to 1 | transistors, detectors and divider extracted |
-| Peak VSSIO bounce when OE rises on four buffers with their loads parked high | at most 150 | 94.358 | mV | ff_cold_high oe_step=1 vddio_nom=3.3 | 94.358 to 94.358 | transistors, detectors and divider extracted |
-| Highest voltage on the range comparator's 1.8 V input gate | at most 1.8 | 1.6998 | V | ff_cold_high vddio_nom=3.3 | 1.6998 to 1.6998 | transistors, detectors and divider extracted |
+| Peak VSSIO bounce when OE rises on four buffers with their loads parked high | at most 150 | 73.439 | mV | ff_cold_high oe_step=1 vddio_nom=3.3 | 73.439 to 73.439 | transistors, detectors and divider extracted |
+| Highest voltage on the range comparator's 1.8 V input gate | at most 1.8 | 1.6997 | V | ff_cold_high vddio_nom=3.3 | 1.6997 to 1.6997 | transistors, detectors and divider extracted |
+| Bit errors over 16 bits sent from 10 CLK cycles after a re-enable | at most 0 | 0 | bits | ss_hot_low vddio_nom=3.3 | 0 to 0 | transistors, detectors and divider extracted |
+| Slowest edge after a re-enable | at least 0.8 | 1.1265 | V/ns | ff_cold_high vddio_nom=3.3 | 1.1265 to 1.1282 | transistors, detectors and divider extracted |
+| Fastest edge after a re-enable | at most 1.6 | 1.1406 | V/ns | ss_hot_low vddio_nom=3.3 | 1.1335 to 1.1406 | transistors, detectors and divider extracted |
+| CLK cycles from OE rising again until the legs come on | at most 9 | 8.8045 | cycles | ss_hot_low vddio_nom=3.3 | 8.7734 to 8.8045 | transistors, detectors and divider extracted |
+| Leg enables set from OE falling until the legs come on again | at most 0 | 0 | bits | ss_hot_low vddio_nom=3.3 | 0 to 0 | transistors, detectors and divider extracted |
+| V reads high in the first enable at VDDIO 1.98 V | at most 0 | 0 | code | ss_hot_low vddio_first=1.1 vddio_nom=1.8 | 0 to 0 | transistors, detectors and divider extracted |
+| V reads low after the re-enable at VDDIO 1.62 V | at least 2 | 2 | code | ss_hot_low vddio_first=1.1 vddio_nom=1.8 | 2 to 2 | transistors, detectors and divider extracted |
+| Bit errors after a re-enable with VDDIO moved from 1.98 to 1.62 V | at most 0 | 0 | bits | ss_hot_low vddio_first=1.1 vddio_nom=1.8 | 0 to 0 | transistors, detectors and divider extracted |
+| Slowest edge after a re-enable with VDDIO moved from 1.98 to 1.62 V | at least 0.8 | 1.0919 | V/ns | ss_hot_low vddio_first=1.1 vddio_nom=1.8 | 1.0919 to 1.0919 | transistors, detectors and divider extracted |
+| Fastest edge after a re-enable with VDDIO moved from 1.98 to 1.62 V | at most 1.6 | 1.1119 | V/ns | ss_hot_low vddio_first=1.1 vddio_nom=1.8 | 1.1119 to 1.1119 | transistors, detectors and divider extracted |
+| V reads low in the first enable at VDDIO 1.62 V | at least 2 | 2 | code | ff_cold_high vddio_first=0.9 vddio_nom=1.8 | 2 to 2 | transistors, detectors and divider extracted |
+| V reads high after the re-enable at VDDIO 1.98 V | at most 0 | 0 | code | ff_cold_high vddio_first=0.9 vddio_nom=1.8 | 0 to 0 | transistors, detectors and divider extracted |
+| Bit errors after a re-enable with VDDIO moved from 1.62 to 1.98 V | at most 0 | 0 | bits | ff_cold_high vddio_first=0.9 vddio_nom=1.8 | 0 to 0 | transistors, detectors and divider extracted |
+| Slowest edge after a re-enable with VDDIO moved from 1.62 to 1.98 V | at least 0.8 | 1.1225 | V/ns | ff_cold_high vddio_first=0.9 vddio_nom=1.8 | 1.1225 to 1.1225 | transistors, detectors and divider extracted |
+| Fastest edge after a re-enable with VDDIO moved from 1.62 to 1.98 V | at most 1.6 | 1.161 | V/ns | ff_cold_high vddio_first=0.9 vddio_nom=1.8 | 1.161 to 1.161 | transistors, detectors and divider extracted |
 | Typical reading after VDDIO arrives from 0.9 or 1.1 of nominal | at least 3 | 3 | codes | tt vddio_from=0.9 vddio_nom=1.8 sample 1 | 3 to 3 | transistors, detectors and divider extracted |
+| Model jitter at ss_hot_low, 3.3 V range, 127-bit PRBS7 with 100 mV p-p at 10 MHz on VDDIO | at most 250 | 100.68 | ps | ss_hot_low vddio_nom=3.3 | 100.68 to 100.68 | model |
 
-The first 21 rows are the specification's; the rest are rows of our own from the design reviews. The encoder rows are judged without a process corner, and their Where column only names the run. The slack figures belong to the netlist that the stock flow synthesises itself (22 flip-flops, 219 cells with fill and taps, 70.7 x 70.7 um at 41% utilisation); the transistor benches simulate the 84-cell mapping of rtl/synth_encoder.tcl, and the routed netlist passes the same encoder testbench.
+The first 21 rows are the specification's; the rest are rows of our own from the design reviews. The encoder rows are judged without a process corner, and their Where column only names the run. The slack figures belong to the netlist that the stock flow synthesises itself (24 flip-flops, 169 cells, 1993 um2 of cells at 39% utilisation); the transistor benches simulate the 100-cell mapping of rtl/synth_encoder.tcl, and the routed netlist passes the same encoder testbench.
 
 ![slew against corner](slew_corners.png)
 
-The slew stays within 1.10 to 1.18 V/ns in both ranges at every corner, so the spread across corners is 1.07 (1.8 V) and 1.03 (3.3 V) against the limit of 1.6.
+The slew stays within 1.09 to 1.18 V/ns in both ranges at every corner, so the spread across corners is 1.08 (1.8 V) and 1.03 (3.3 V) against the limit of 1.6. These are the five locked corners, which tie the process to temperature and supply. Between them the spread is wider (see Not met).
 
 ![eye at the worst corner](eye_worst.png)
 
@@ -125,12 +152,12 @@ The Python model (model/, see the README) characterises the output stage at the 
 
 | ss_hot_low | Model | Transistors (link_ripple) | Model against transistors |
 |---|---|---|---|
-| 1.8 V range | 145.6 ps | 144.6 ps | +0.7% |
-| 3.3 V range | 97.9 ps | 103.2 ps | -5.2% |
+| 1.8 V range | 145.2 ps | 140.8 ps | +3.1% |
+| 3.3 V range | 100.7 ps | 104.9 ps | -4.0% |
 
 ![jitter histogram](jitter_histogram.png)
 
-The model's worst corner is ff_cold_high in the 1.8 V range at 160.6 ps. The model starts at the DOUT pin with ideal edges, while the transistor bench drives DOUT from a core buffer whose rise and fall differ by about 24 ps at ss_hot_low, and it leaves out the supply pins and the die decoupling.
+The model's worst corner is ff_cold_high in the 1.8 V range at 163.3 ps. The model starts at the DOUT pin with ideal edges, while the transistor bench drives DOUT from a core buffer whose rise and fall differ by about 24 ps at ss_hot_low, and it leaves out the supply pins and the die decoupling.
 
 ## Layout
 
@@ -142,9 +169,8 @@ The threshold divider and both corner detectors are drawn (gdstk scripts under l
 
 ## Not met or not measured
 
-- Disabled leakage at ff, 85 C is 7.9 to 8.2 uA against the stretch goal of 1 uA (the specification's row is a stretch row).
-- code_distinct in the drawn-block configuration is not judged, because its bench also holds the VDDIO detectors, which are not drawn. On the drawn divider and corner detectors alone P and N read distinct at sf and fs (own row code_distinct_drawn).
-- The pad's diode pair is a stand-in made of g5v0d10v5 drain junctions, not the kit's ESD diodes. The kit's _esd diode variants run, and were checked outside this commit only.
-- At ff, 85 C with low supplies, which lies outside the five locked corners, rise against fall reached 185 ps (1.8 V) on the commit before this one, against 50 ps at the locked corners. A fix was checked outside this commit only. The other crossings were last run on that earlier commit.
+- Disabled leakage at ff, 85 C is 8.4 to 8.7 uA against the stretch goal of 1 uA (the specification's row is a stretch row).
+- At ss, -40 C with low supplies, which lies outside the five locked corners, the fall leads the rise by 68 ps in the 1.8 V range, against the 50 ps that the design holds at the locked corners (`make crossings`, doc/design_notes.md). Points between the locked corners, where the sensors mis-track temperature and supply, have not been swept over the whole PVT cube yet.
+- With VDD at 0 V the highest VDDIO current is 0.94 uA (sf, 3.3 V range), close to its 1 uA row; the kit's ESD diodes raised every power-up current.
 - Only the divider and the corner detectors are simulated from layout; every other figure is from the schematic with estimated wire loads, and no figure includes extracted wire resistance.
 - The encoder's flow netlist and the netlist in the transistor benches are two mappings of the same RTL.

@@ -265,3 +265,28 @@ One failure and two thin margins, none of them at a locked corner:
 **Tried and not taken.** A trapezoidal damping factor of `xmu=0.45` took a further 11% off the link run and cut the rejected time points by a quarter, but it damped the package ringing too: the bounce fell by 5% (94.7 to 90.4 mV), which would read the 150 mV row low. Link step limits of 0.2 and 0.3 ns took 7 and 8% off, and moved rise against fall by -3.4 to +1.1 ps and the jitter by up to 6 ps. The ringing of the 1 nH supply pins is what makes the preamble costly: with the pins' inductance replaced by resistors for a test, a 200 ns preamble took 102 in place of 162 CPU s and rejected 148 in place of 926 time points.
 
 **Shorter idle bench.** The idle bench measures detection from 255 to 335 ns and disables the buffer at 340 ns in place of 480 ns, so a run is 520 ns long in place of 660 ns. At tt, 1.8 V it reads 175.0 uA of bias (170.8 uA in the CI run of 5307808, before the fourth cut's changes).
+
+## Run times against the CPU budget
+
+`.ci/run` on a clean clone of commit 58c4460 with an empty HOME exited 0 (SIGNOFF PASS for both configurations under `--release`) in 326.5 CPU minutes (user 19378 s and system 210 s of the whole run) and 46.4 minutes on 8 cores, against 200 CPU minutes and 30 minutes. Nothing else ran on the machine. The CPU of each ngspice process was read from /proc every 2 s by a sampler outside the project, so a run shorter than 2 s, and the last 2 s of every run, are counted short (the 198 detector runs by up to 15%).
+
+| Bench | Runs | CPU minutes | Longest run, CPU minutes |
+|---|---|---|---|
+| link | 14 | 132.6 | 10.8 |
+| oe_restart | 4 | 53.0 | 14.2 |
+| ground_bounce | 3 | 30.6 | 10.5 |
+| detector | 198 | 25.9 | 0.26 |
+| link_ripple | 2 | 25.7 | 13.6 |
+| idle | 4 | 21.0 | 5.5 |
+| model (its ngspice runs; 10 model runs) | 112 | 10.9 | 0.24 |
+| vddio_ramp | 1 | 7.3 | 7.3 |
+| power_up | 10 | 5.5 | 0.6 |
+| faults (one model run, four detector runs) | 15 | 1.4 | 0.12 |
+| corner_detectors configuration, detector | 2 | 0.1 | 0.03 |
+| all ngspice runs | | 314.1 | |
+
+The rest (the model's Python, the encoder flow, Yosys, Icarus, pytest, DRC, LVS and extraction) is about 12 CPU minutes. The same tree's predecessor, 42436f2, took 347 CPU minutes on a machine of this kind and 268 on another, so this machine is one of the slower ones.
+
+What was cut: the level shifter fault reruns one model run in place of ten (about 65 to 85 CPU minutes before, 1.0 now), the comparator fault four detector runs in place of 60, device bypass takes 8 to 13% off every transistor run, and the idle bench is a fifth shorter. What was added: the four oe_restart runs (53 CPU minutes, a sixth of the total), the two fourth-cut cells' worth of encoder (84 to 100 cells), and the breakpoints of the detector decks (about 3%).
+
+Where the CPU goes. Every bench that holds the whole buffer costs 0.6 to 0.9 CPU s per simulated ns under CI's load, whether the output switches or not: a link run's 360 ns preamble costs more than half of it, and the oe_restart bench's 165 ns with OE low cost as much per ns as the rest. The encoder is 1334 of the 2346 transistors of culvert_outbuf (57%), and CLK moves its 24 flip-flops' clock nodes at every edge. On a 200 ns preamble at tt (direct ngspice runs of signoff's deck on commit f617adf with bypass, machine otherwise idle), 145 CPU s and 925 rejected of 4220 time points fell to 97 CPU s and 283 rejected when the VSS pin's 1 nH was replaced by its 0.1 ohm for the test; the VDD and VDDIO pins gave 133 and 125 CPU s. The die, whose core and IO share one VSS pin, rings against the board at every CLK edge through that pin, with nothing to damp it but 0.1 ohm. Changing that fixture (a die-to-board capacitance, or separate core and IO ground pins) would also change what the ground_bounce rows measure, so it is not done here.
