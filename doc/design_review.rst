@@ -232,7 +232,7 @@ The buffer as it passed every locked row was reviewed by reading its netlists, b
      - The planted level shifter fault reran model_jitter at ten corner and range runs, about 65 CPU minutes of 268.
      - medium
      - The fault is aimed at the own row model_jitter_slow_3v3 (one model run at ss_hot_low, 3.3 V), and the exchanged comparator taps at code_typical_duty (four detector runs in place of 60). Device bypass is on in every configuration.
-     - The CPU figures of the final CI run in ``doc/design_notes.md``.
+     - The CPU figures of the final CI run in ``doc/design_notes.md``: 1.0 CPU minute for the level shifter fault's run. The whole run missed its budget (R39).
    * - R35
      - The analog configuration's code_distinct row set a VDDIO range, which no corner detector sees, so no bench of the drawn blocks alone could take it.
      - medium
@@ -247,4 +247,4 @@ The buffer as it passed every locked row was reviewed by reading its netlists, b
      - CI could not carry the restart rows and a finer detector step: about 181 CPU minutes after the release's cuts, 26 to 36 more for the restart and the detector step, against 200.
      - high
      - The restart runs on a bench of its own in four runs, the two 1.8 V ones with VDDIO moved while disabled, so that the moved case needs no run of its own, and its first enable ends once the codes have settled; device bypass; the idle bench a fifth shorter; the detector bench refines its step only around the decisions.
-     - The CPU figures of the final CI run in ``doc/design_notes.md``.
+     - Missed: the CI run of 58c4460 took 326.5 CPU minutes and 46 minutes on this machine (``doc/design_notes.md``, ``signoff/pending`` row cpu_budget).

@@ -287,6 +287,6 @@ One failure and two thin margins, none of them at a locked corner:
 
 The rest (the model's Python, the encoder flow, Yosys, Icarus, pytest, DRC, LVS and extraction) is about 12 CPU minutes. The same tree's predecessor, 42436f2, took 347 CPU minutes on a machine of this kind and 268 on another, so this machine is one of the slower ones.
 
-What was cut: the level shifter fault reruns one model run in place of ten (about 65 to 85 CPU minutes before, 1.0 now), the comparator fault four detector runs in place of 60, device bypass takes 8 to 13% off every transistor run, and the idle bench is a fifth shorter. What was added: the four oe_restart runs (53 CPU minutes, a sixth of the total), the two fourth-cut cells' worth of encoder (84 to 100 cells), and the breakpoints of the detector decks (about 3%).
+What was cut: the level shifter fault reruns one model run in place of ten (about 65 to 85 CPU minutes before, 1.0 now), the comparator fault four detector runs in place of 60, device bypass takes 8 to 13% off every transistor run, and the idle bench is a fifth shorter. What was added: the four oe_restart runs (53 CPU minutes, a sixth of the total), 16 more encoder cells (84 to 100), and the breakpoints of the detector decks (about 3%).
 
-Where the CPU goes. Every bench that holds the whole buffer costs 0.6 to 0.9 CPU s per simulated ns under CI's load, whether the output switches or not: a link run's 360 ns preamble costs more than half of it, and the oe_restart bench's 165 ns with OE low cost as much per ns as the rest. The encoder is 1334 of the 2346 transistors of culvert_outbuf (57%), and CLK moves its 24 flip-flops' clock nodes at every edge. On a 200 ns preamble at tt (direct ngspice runs of signoff's deck on commit f617adf with bypass, machine otherwise idle), 145 CPU s and 925 rejected of 4220 time points fell to 97 CPU s and 283 rejected when the VSS pin's 1 nH was replaced by its 0.1 ohm for the test; the VDD and VDDIO pins gave 133 and 125 CPU s. The die, whose core and IO share one VSS pin, rings against the board at every CLK edge through that pin, with nothing to damp it but 0.1 ohm. Changing that fixture (a die-to-board capacitance, or separate core and IO ground pins) would also change what the ground_bounce rows measure, so it is not done here.
+Where the CPU goes. Every bench that holds the whole buffer costs 0.6 to 0.9 CPU s per simulated ns under CI's load, whether the output switches or not: a link run's 360 ns preamble costs more than half of it, and the oe_restart bench's 165 ns with OE low cost as much per ns as the rest. The encoder is 1334 of the 2346 transistors of culvert_outbuf (57%), and CLK moves its 24 flip-flops' clock nodes at every edge. On a 200 ns preamble at tt (direct ngspice runs of signoff's deck on commit f617adf with bypass, machine otherwise idle), 145 CPU s and 925 rejected of 4220 time points fell to 97 CPU s and 283 rejected when the VSS pin's 1 nH was replaced by its 0.1 ohm for the test; the VDD and VDDIO pins gave 133 and 125 CPU s. The die, whose core and IO share the one VSSIO pin of the specification's package, rings against the board at every CLK edge through that pin, with nothing to damp it but 0.1 ohm. Changing that fixture (a die-to-board capacitance, or separate core and IO ground pins) would also change what the ground_bounce rows measure, so it is not done here.
