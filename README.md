@@ -1,6 +1,6 @@
 # culvert_outbuf
 
-culvert_outbuf is a single-bit SKY130 output buffer for the pixel-data bus of imaging chips. It drives a 5 pF board load through the package at 200 Mb/s from a 1.8 V or a 3.3 V VDDIO, and holds the 20-80% slew rate at the load between 0.8 and 1.6 V/ns at every corner. Instead of sizing the driver for the worst corner, we measure the devices on the die. A P-skew and an N-skew stack each move a MIM ramp for one clock period, clocked comparators read each ramp against two thresholds taken from VREF, one PMOS diode string bins VDDIO within its range and a second bins core VDD. The encoder turns the readings into thermometer codes that switch legs of a segmented g5v0d10v5 driver, so a slow or hot part gets more legs and a fast or cold one fewer.
+culvert_outbuf is a single-bit SKY130 output buffer for the pixel-data bus of imaging chips. It drives a 5 pF board load through the package at 200 Mb/s from a 1.8 V or a 3.3 V VDDIO, and holds the 20-80% slew rate at the load between 0.8 and 1.6 V/ns at the typical, slow and fast corners over the supply and temperature ranges, with the exceptions that doc/datasheet.md lists under Not met. Instead of sizing the driver for the worst corner, we measure the devices on the die. A P-skew and an N-skew stack each move a MIM ramp for one clock period, clocked comparators read each ramp against two thresholds taken from VREF, one PMOS diode string bins VDDIO within its range and a second bins core VDD. The encoder turns the readings into thermometer codes that switch legs of a segmented g5v0d10v5 driver, so a slow or hot part gets more legs and a fast or cold one fewer.
 
 In the 3.3 V range each leg is driven through a level shifter and a VDDIO final stage. In the 1.8 V range only the 1.8 V leg parts drive, from predriver_1v8, which has no level shifter: the pull-up gate is pulled down by one g5v0d10v5 NMOS from core logic, and the pull-down gate swings to core VDD, so the only VDDIO-powered device ahead of a leg is the PMOS that turns its pull-up off. Because that pull-down no longer follows VDDIO, its legs follow the core VDD code (DSTAT) in the 1.8 V range.
 
@@ -112,19 +112,19 @@ The model starts at the DOUT pin with ideal edges. The transistor benches drive 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
 | DOUT | in | VDD | Data to send |
-| OE | in | VDD | High drives PAD, from the ninth CLK falling edge after it rises. Low sets PAD to high impedance, stops the detectors and cuts every bias path; the codes and the range qualification are kept |
+| OE | in | VDD | High drives PAD, from the ninth CLK falling edge after it rises (with VDDIO up before VDD, PAD is driven briefly while VDD comes up, failing). Low sets PAD to high impedance, stops the detectors and cuts every bias path; the codes and the range qualification are kept |
 | CLK | in | VDD | Detection clock, 50 MHz, 40 to 60% duty |
 | EN | in | VDD | Override, high turns every leg on |
 | RESET | in | VDD | Override, high forces the typical code and clears the code filter. EN wins over RESET |
-| VREF | in | analog | 1.2 V from the chip's buffered reference, at most 500 ohm source impedance |
+| VREF | in | analog | 1.2 V from the chip's buffered reference, at most 500 ohm source impedance. Every detector reading is specified with VREF at 1.2 V exactly, so VREF must come from an accurate reference |
 | PAD | out | VDDIO | To the package signal pin |
 | PSTAT[2:0], NSTAT[2:0], VSTAT[2:0], DSTAT[2:0] | out | VDD | Codes (P corner, N corner, VDDIO level, core VDD level), for test and for further output stages |
-| RANGE_1V8 | out | VDD | Qualified 1.8 V range, for further output stages |
+| RANGE_1V8 | out | VDD | Qualified 1.8 V range, for further output stages. Wrongly high at sf, -40 C with VDD 1.62 V and VDDIO 2.97 V (failing) |
 | VDD, VDDIO, VSS | supply | | VSS is the die ground shared by the core and the IO |
 
-Core VDD is 1.62 to 1.98 V and VDDIO is 1.62 to 1.98 V or 2.97 to 3.63 V, each independent of the other, from -40 to 85 C. Codes are valid within 16 CLK cycles after RESET falls or power comes up: every strobe waits for the first two readings, while the threshold taps settle, and a code then needs four agreeing readings. The link benches start data after 16 cycles.
+Core VDD is 1.62 to 1.98 V and VDDIO is 1.62 to 1.98 V or 2.97 to 3.63 V, each independent of the other, from -40 to 85 C. With VDDIO up before VDD, PAD is driven briefly while VDD comes up, before the ninth CLK falling edge, and VDDIO sees a short crowbar current (failing); with VDD up first PAD stays in high impedance. Every detector reading is specified with VREF at 1.2 V exactly, and an error of VREF moves the readings (at tt a VREF 2% off moves N away from typical, failing), so VREF must come from an accurate reference. Codes are valid within 16 CLK cycles after RESET falls or power comes up: every strobe waits for the first two readings, while the threshold taps settle, and a code then needs four agreeing readings. The link benches start data after 16 cycles.
 
-OE low keeps the codes and the range qualification, and only RESET and power-good clear them. When OE rises again, PAD stays in high impedance until the ninth CLK falling edge, 8 to 9 cycles later. The range detector has been read by then, and the two readings after the hold-off have each moved every kept code one step toward them, so a code kept at 0 while VDDIO moved to the bottom of its range reads 2 when the legs come on. Send data from 10 CLK cycles after OE rises. The first enable after power-up or RESET also waits for the ninth edge, and its codes follow the four-reading rule. RANGE_1V8 falls, without waiting for CLK, within 10 ns of VDDIO rising through the range trip (2.58 to 2.60 V).
+OE low keeps the codes and the range qualification, and only RESET and power-good clear them. When OE rises again, PAD stays in high impedance until the ninth CLK falling edge, 8 to 9 cycles later. The range detector has been read by then, and the two readings after the hold-off have each moved every kept code one step toward them, so a code kept at 0 while VDDIO moved to the bottom of its range reads 2 when the legs come on. Send data from 10 CLK cycles after OE rises. The first enable after power-up or RESET also waits for the ninth edge, and its codes follow the four-reading rule. RANGE_1V8 falls, without waiting for CLK, within 10 ns of VDDIO rising through the range trip (2.58 to 2.60 V where it was run). At sf, -40 C with VDD 1.62 V and VDDIO 2.97 V the range detector reads the 1.8 V range instead (failing), so only the 1.8 V leg parts drive the 3.3 V pad there.
 
 A further output stage (spice/output_stage.sp) takes the twelve code bits and RANGE_1V8 from a culvert_outbuf and needs no detector of its own.
 

@@ -1,20 +1,20 @@
 # culvert_outbuf datasheet
 
-culvert_outbuf is a single-bit output buffer in SKY130 for the pixel-data bus of imaging chips. It drives a 5 pF board load through the package at 200 Mb/s from a 1.8 V or a 3.3 V VDDIO and holds the 20-80% slew rate at the load between 0.8 and 1.6 V/ns at every process corner, supply and temperature. Two skew-inverter ramps read the process (P and N), two level detectors read VDDIO and core VDD, and an encoder turns the four readings into thermometer codes that switch legs of a segmented g5v0d10v5 driver. The buffer finds its codes within 16 CLK cycles after RESET falls or power comes up, and a code then moves one step only after four agreeing readings, so supply ripple during data does not move it. OE low keeps the codes, and after OE rises again PAD stays in high impedance until the ninth CLK falling edge, while two readings confirm or correct every kept code.
+culvert_outbuf is a single-bit output buffer in SKY130 for the pixel-data bus of imaging chips. It drives a 5 pF board load through the package at 200 Mb/s from a 1.8 V or a 3.3 V VDDIO and holds the 20-80% slew rate at the load between 0.8 and 1.6 V/ns at the typical, slow and fast corners over the supply and temperature ranges (see Not met for the exceptions). Two skew-inverter ramps read the process (P and N), two level detectors read VDDIO and core VDD, and an encoder turns the four readings into thermometer codes that switch legs of a segmented g5v0d10v5 driver. The buffer finds its codes within 16 CLK cycles after RESET falls or power comes up, and a code then moves one step only after four agreeing readings, so supply ripple during data does not move it. OE low keeps the codes, and after OE rises again PAD stays in high impedance until the ninth CLK falling edge, while two readings confirm or correct every kept code.
 
 ## Pins
 
 | Pin | Direction | Domain | Range | Function |
 |---|---|---|---|---|
 | DOUT | in | VDD | 0 to VDD | Data to send |
-| OE | in | VDD | 0 to VDD | High drives PAD from the ninth CLK falling edge after it rises. Low puts PAD in high impedance, stops the detectors and cuts every bias path, and keeps the codes and the range qualification |
+| OE | in | VDD | 0 to VDD | High drives PAD from the ninth CLK falling edge after it rises (with VDDIO up before VDD, PAD is driven briefly while VDD comes up, failing). Low puts PAD in high impedance, stops the detectors and cuts every bias path, and keeps the codes and the range qualification |
 | CLK | in | VDD | 50 MHz, 40 to 60% duty | Detection clock, one reading every two cycles |
 | EN | in | VDD | 0 to VDD | Override, high turns every leg on |
 | RESET | in | VDD | 0 to VDD | Override, high forces the typical codes and clears the filter. EN wins over RESET |
-| VREF | in | analog | 1.2 V, at most 500 ohm | Reference for every threshold, decoupled on die by 10 pF |
+| VREF | in | analog | 1.2 V, at most 500 ohm | Reference for every threshold, decoupled on die by 10 pF. Every reading is specified with VREF at 1.2 V exactly, so VREF must come from an accurate reference |
 | PAD | out | VDDIO | 0 to VDDIO | To the package signal pin |
 | PSTAT[2:0], NSTAT[2:0], VSTAT[2:0], DSTAT[2:0] | out | VDD | codes | P corner, N corner, VDDIO level and core VDD level, for test and for further output stages |
-| RANGE_1V8 | out | VDD | flag | Qualified 1.8 V range, for further output stages |
+| RANGE_1V8 | out | VDD | flag | Qualified 1.8 V range, for further output stages. Wrongly high at sf, -40 C with VDD 1.62 V and VDDIO 2.97 V (failing) |
 | VDD, VDDIO, VSS | supply | | see below | VSS is the die ground of the core and the IO |
 
 ## Operating conditions
@@ -25,12 +25,15 @@ culvert_outbuf is a single-bit output buffer in SKY130 for the pixel-data bus of
 | VDDIO, 1.8 V range | 1.62 | 1.8 | 1.98 | V |
 | VDDIO, 3.3 V range | 2.97 | 3.3 | 3.63 | V |
 | Junction temperature | -40 | 27 | 85 | C |
+| VREF | | 1.2 | | V |
 | VDDIO ripple during data | | | 100 mV p-p at 10 MHz | |
 | Data rate | | 200 | | Mb/s |
 | Load at the package pin | | 5 | | pF |
 | CLK | | 50 | | MHz |
 
-VDD and VDDIO may come up in either order and independently of each other. With VDDIO up and VDD at 0 V the buffer draws under 1 uA from VDDIO, VDD, VREF and PAD. The range detector sets RANGE_1V8 low within 10 ns of VDDIO rising through 2.58 to 2.60 V, without waiting for CLK.
+VDD and VDDIO may come up in either order and independently of each other. With VDDIO up before VDD, PAD is driven briefly while VDD comes up, before the ninth CLK falling edge, and VDDIO sees a short crowbar current (failing); with VDD up first PAD stays in high impedance. With VDDIO up and VDD at 0 V the buffer draws under 1 uA from VDDIO, VDD, VREF and PAD. The range detector sets RANGE_1V8 low within 10 ns of VDDIO rising through 2.58 to 2.60 V, without waiting for CLK, at the corners where it was run. At sf, -40 C with VDD 1.62 V it does not read the 3.3 V range at VDDIO 2.97 V (failing, see Not met).
+
+Every detector reading is specified with VREF at 1.2 V exactly. The thresholds are taken from VREF and the ramps are powered from it, so an error of VREF moves the readings. At tt, VREF at 1.176 V makes N read slow and VREF at 1.224 V makes it read fast, in both ranges (failing; the detector bench run once outside CI with VREF scaled, detectors and divider extracted). VREF must therefore come from an accurate reference.
 
 The package model that every figure assumes is 2 nH and 0.2 ohm in series with each signal pin and 0.5 pF from the die pad to board ground, 1 nH and 0.1 ohm in each supply pin, and one VSSIO pin shared by four buffers.
 
@@ -53,7 +56,7 @@ In the 1.8 V range the pull-down side of the voltage legs follows DSTAT and the 
 
 | Event | PAD | Codes |
 |---|---|---|
-| Power comes up, or RESET falls | drives from the ninth CLK falling edge after OE is high with power good | typical, then valid within 16 CLK cycles (four agreeing readings) |
+| Power comes up, or RESET falls | drives from the ninth CLK falling edge after OE is high with power good. With VDDIO up first, driven briefly while VDD comes up, with a crowbar current from VDDIO (failing) | typical, then valid within 16 CLK cycles (four agreeing readings) |
 | OE falls | high impedance at once | kept, with the range qualification |
 | OE rises again | high impedance until the ninth CLK falling edge, 8 to 9 cycles later | each of the two readings before that edge moves every kept code one step toward it |
 
@@ -169,6 +172,7 @@ The threshold divider and both corner detectors are drawn (gdstk scripts under l
 
 ## Not met or not measured
 
+- At sf, -40 C with VDD 1.62 V and VDDIO 2.97 V the range detector reads the 1.8 V range, so only the 1.8 V parts drive the 3.3 V pad, with edges outside 0.8 to 1.6 V/ns (failing).
 - Disabled leakage at ff, 85 C is 8.4 to 8.7 uA against the stretch goal of 1 uA (the specification's row is a stretch row).
 - At ss, -40 C with low supplies, which lies outside the five locked corners, the fall leads the rise by 68 ps in the 1.8 V range, against the 50 ps that the design holds at the locked corners (`make crossings`, doc/design_notes.md). Points between the locked corners, where the sensors mis-track temperature and supply, have not been swept over the whole PVT cube yet.
 - With VDD at 0 V the highest VDDIO current is 0.94 uA (sf, 3.3 V range), close to its 1 uA row; the kit's ESD diodes raised every power-up current.
