@@ -41,7 +41,9 @@ The link bench sends the first 64 bits of PRBS7 at 200 Mb/s through the package 
 |---|---|---|---|---|
 | Slew, 1.8 V range | 0.8 to 1.6 V/ns | 1.09 to 1.18 V/ns | five corners | met |
 | Slew, 3.3 V range | 0.8 to 1.6 V/ns | 1.13 to 1.15 V/ns | five corners | met |
-| Slew ratio across corners | at most 1.6 (stretch 1.4) | 1.08 (1.8 V), 1.03 (3.3 V) | | met, stretch met |
+| Slew ratio across corners | at most 1.6 (stretch 1.4) | 1.08 (1.8 V), 1.03 (3.3 V) | five locked corners | met, stretch met |
+| Slew ratio with points between the locked corners | at most 1.6 | 1.74 (1.8 V), 1.75 (3.3 V) | four points of the PVT cube (below) | failing |
+| Jitter between the locked corners | at most 250 ps | 264 ps (1.8 V), 317 ps (3.3 V), 64 bits without ripple | two points of the PVT cube (below) | failing |
 | Eye height | at least 70% of VDDIO | 97.7 to 99.98 % | ten runs | met |
 | Detector codes, fast and slow | 0 and 2 | 0 at ff_cold_high, 2 at ss_hot_low | both ranges | met |
 | Distinct P and N codes | at least 1 | 1 | sf, fs | met, in both configurations |
@@ -49,7 +51,7 @@ The link bench sends the first 64 bits of PRBS7 at 200 Mb/s through the package 
 | Ground bounce, four buffers | at most 150 mV | 83.4 mV (1.8 V), 95.4 mV (3.3 V) | ff_cold_high | met |
 | Detector and bias current | at most 200 uA | 175.0 uA (1.8 V), 180.9 uA (3.3 V) | tt | met |
 | Disabled leakage (stretch) | at most 1 uA | 8.42 and 8.74 uA | ff, 85 C | missed (stretch) |
-| Model jitter | at most 250 ps | 77.8 to 163.3 ps | five corners, both ranges | met |
+| Model jitter | at most 250 ps | 77.8 to 163.3 ps | five locked corners, both ranges | met |
 | Model slew against the transistors | at most 10% | 0.16% (1.8 V), 0.73% (3.3 V) | tt | met |
 | Encoder testbench and reset test | 0 failures, 0 unknowns | 0, 0 | RTL and gates | met |
 | Encoder flow: setup slack, hold slack, route violations | 0, 0, 0 | 0.850 ns, 0.131 ns, 0 | slow and fast Liberty, 5% derate | met |
@@ -89,6 +91,17 @@ All four planted faults are caught in the same run: the shifted via (LVS), the e
 The run took 326.5 CPU minutes (user and system time of the whole `.ci/run`) and 46 minutes on 8 cores, against 200 CPU minutes and 30 minutes. This miss stands in signoff/pending (cpu_budget), and doc/design_notes.md gives the CPU of each bench and what it is spent on.
 
 `make crossings` was run outside CI on the same design (doc/design_notes.md, Crossings). Every crossing read every bit, and one misses a row that holds at the locked corners: at ss, -40 C and low supplies the fall leads the rise by 68 ps in the 1.8 V range.
+
+Between the locked corners, where temperature and the two supplies sit at different ends from the process, the compensation mis-tracks: the P reading moves the wrong way with temperature, so a cold part gets the most pull-up legs and a hot one the fewest, and the pull-up and pull-down get different leg counts. The link bench (64 bits, no ripple, schematic, `signoff sim` outside CI on the netlists of commit 30bb6d3) read every bit and kept every edge inside 0.8 to 1.6 V/ns at four such points, but the spread across corners and the jitter fail:
+
+| Point | Range | Codes P, N, V, D | Slowest and fastest edge | Rise against fall | Jitter |
+|---|---|---|---|---|---|
+| tt, -40 C, VDD 1.62 V, VDDIO 1.98 V | 1.8 V | 2, 1, 0, 2 | 1.145 to 1.546 V/ns | 247 ps | 264 ps |
+| tt, 85 C, VDD 1.98 V, VDDIO 1.62 V | 1.8 V | 1, 1, 2, 0 | 0.890 to 1.138 V/ns | 154 ps | 165 ps |
+| tt, -40 C, VDD 1.62 V, VDDIO 2.97 V | 3.3 V | 2, 1, 2, 2 | 1.386 to 1.567 V/ns | 85 ps | 102 ps |
+| ff, 85 C, VDD 1.62 V, VDDIO 3.63 V | 3.3 V | 0, 1, 0, 2 | 0.893 to 0.962 V/ns | 170 ps | 317 ps |
+
+The slew ratio over these points is 1.74 in the 1.8 V range and 1.75 in the 3.3 V range (at most 1.6, failing), and two points exceed the 250 ps jitter limit without any ripple (failing). The first point also stepped one code during data.
 
 ## Model
 

@@ -143,7 +143,7 @@ The first 21 rows are the specification's; the rest are rows of our own from the
 
 ![slew against corner](slew_corners.png)
 
-The slew stays within 1.09 to 1.18 V/ns in both ranges at every corner, so the spread across corners is 1.08 (1.8 V) and 1.03 (3.3 V) against the limit of 1.6. These are the five locked corners, which tie the process to temperature and supply. Between them the spread is wider (see Not met).
+The slew stays within 1.09 to 1.18 V/ns in both ranges at every corner, so the spread across corners is 1.08 (1.8 V) and 1.03 (3.3 V) against the limit of 1.6. These are the five locked corners, which tie the process to temperature and supply. Between them the spread exceeds the limit (failing, see Not met).
 
 ![eye at the worst corner](eye_worst.png)
 
@@ -172,9 +172,10 @@ The threshold divider and both corner detectors are drawn (gdstk scripts under l
 
 ## Not met or not measured
 
+- Between the locked corners the slew spread and the jitter fail, because the P reading moves the wrong way with temperature. The link bench (64 bits, no ripple, schematic, `signoff sim` outside CI on commit 30bb6d3) gave 0.890 V/ns at tt, 85 C, VDD 1.98 V, VDDIO 1.62 V and 1.546 V/ns at tt, -40 C, VDD 1.62 V, VDDIO 1.98 V (ratio 1.74 in the 1.8 V range), and 0.893 V/ns at ff, 85 C, VDD 1.62 V, VDDIO 3.63 V and 1.567 V/ns at tt, -40 C, VDD 1.62 V, VDDIO 2.97 V (ratio 1.75 in the 3.3 V range), against at most 1.6 (failing). Its jitter was 264 ps at the first point and 317 ps at ff, 85 C, VDD 1.62 V, VDDIO 3.63 V without ripple, against 250 ps (failing). Every bit was read and every edge stayed inside 0.8 to 1.6 V/ns. The README lists the four points.
 - At sf, -40 C with VDD 1.62 V and VDDIO 2.97 V the range detector reads the 1.8 V range, so only the 1.8 V parts drive the 3.3 V pad, with edges outside 0.8 to 1.6 V/ns (failing).
 - Disabled leakage at ff, 85 C is 8.4 to 8.7 uA against the stretch goal of 1 uA (the specification's row is a stretch row).
-- At ss, -40 C with low supplies, which lies outside the five locked corners, the fall leads the rise by 68 ps in the 1.8 V range, against the 50 ps that the design holds at the locked corners (`make crossings`, doc/design_notes.md). Points between the locked corners, where the sensors mis-track temperature and supply, have not been swept over the whole PVT cube yet.
+- At ss, -40 C with low supplies, which lies outside the five locked corners, the fall leads the rise by 68 ps in the 1.8 V range, against the 50 ps that the design holds at the locked corners (`make crossings`, doc/design_notes.md).
 - With VDD at 0 V the highest VDDIO current is 0.94 uA (sf, 3.3 V range), close to its 1 uA row; the kit's ESD diodes raised every power-up current.
 - Only the divider and the corner detectors are simulated from layout; every other figure is from the schematic with estimated wire loads, and no figure includes extracted wire resistance.
 - The encoder's flow netlist and the netlist in the transistor benches are two mappings of the same RTL.

@@ -290,3 +290,7 @@ The rest (the model's Python, the encoder flow, Yosys, Icarus, pytest, DRC, LVS 
 What was cut: the level shifter fault reruns one model run in place of ten (about 65 to 85 CPU minutes before, 1.0 now), the comparator fault four detector runs in place of 60, device bypass takes 8 to 13% off every transistor run, and the idle bench is a fifth shorter. What was added: the four oe_restart runs (53 CPU minutes, a sixth of the total), 16 more encoder cells (84 to 100), and the breakpoints of the detector decks (about 3%).
 
 Where the CPU goes. Every bench that holds the whole buffer costs 0.6 to 0.9 CPU s per simulated ns under CI's load, whether the output switches or not: a link run's 360 ns preamble costs more than half of it, and the oe_restart bench's 165 ns with OE low cost as much per ns as the rest. The encoder is 1334 of the 2346 transistors of culvert_outbuf (57%), and CLK moves its 24 flip-flops' clock nodes at every edge. On a 200 ns preamble at tt (direct ngspice runs of signoff's deck on commit f617adf with bypass, machine otherwise idle), 145 CPU s and 925 rejected of 4220 time points fell to 97 CPU s and 283 rejected when the VSS pin's 1 nH was replaced by its 0.1 ohm for the test; the VDD and VDDIO pins gave 133 and 125 CPU s. The die, whose core and IO share the one VSSIO pin of the specification's package, rings against the board at every CLK edge through that pin, with nothing to damp it but 0.1 ohm. Changing that fixture (a die-to-board capacitance, or separate core and IO ground pins) would also change what the ground_bounce rows measure, so it is not done here.
+
+## Between the locked corners
+
+**The compensation mis-tracks temperature and the two supplies.** The link bench (64 bits, no ripple, schematic, `signoff sim` on commit 30bb6d3, outside CI) at four points of the PVT cube gave slew ratios of 1.74 (1.8 V range, 0.890 V/ns at tt, 85 C, VDD 1.98, VDDIO 1.62 against 1.546 V/ns at tt, -40 C, VDD 1.62, VDDIO 1.98) and 1.75 (3.3 V range, 0.893 V/ns at ff, 85 C, VDD 1.62, VDDIO 3.63 against 1.567 V/ns at tt, -40 C, VDD 1.62, VDDIO 2.97), and 264 and 317 ps of jitter at the first and last of these without ripple. The cause is the P reading: the P stack's current rises with temperature at ss (11.6 to 16.7% from -40 to 85 C in sizing/skew_devices.py) and is nearly flat at ff, while the 3.3 V driver PMOS loses about 18%. So P reads slow at tt, -40 C (codes P2 N1 V0 D2, 247 ps of rise against fall) and fast at 85 C. In that sweep an lvt PMOS at 1.2 V falls with heat only in deep triode (|VDS| 0.1 V, -7.1% at ss to -13.2% at ff), which a ramp rising from 0 V cannot keep, so the mend needs a ramp held near VREF or a temperature bin. Not mended yet, the rows and the figures stand as failing in the README and the datasheet.
