@@ -101,7 +101,7 @@ Between the locked corners, where temperature and the two supplies sit at differ
 | tt, -40 C, VDD 1.62 V, VDDIO 2.97 V | 3.3 V | 2, 1, 2, 2 | 1.386 to 1.567 V/ns | 85 ps | 102 ps |
 | ff, 85 C, VDD 1.62 V, VDDIO 3.63 V | 3.3 V | 0, 1, 0, 2 | 0.893 to 0.962 V/ns | 170 ps | 317 ps |
 
-The slew ratio over these points is 1.74 in the 1.8 V range and 1.75 in the 3.3 V range (at most 1.6, failing), and two points exceed the 250 ps jitter limit without any ripple (failing). The first point also stepped one code during data.
+The slew ratio over these points is 1.74 in the 1.8 V range and 1.75 in the 3.3 V range (at most 1.6, failing), and two points exceed the 250 ps jitter limit without any ripple (failing). The first point also stepped one code during data. The link_ripple bench (127-bit PRBS7, 100 mV p-p at 10 MHz on VDDIO, same netlists and tool) gave 331 ps at tt, -40 C, VDD 1.62 V, VDDIO 1.98 V (with a fastest edge of 1.685 V/ns under ripple and one code step during data), 297 ps at ss, 85 C, VDD 1.98 V, VDDIO 1.98 V, and 396 ps at ff, 85 C, VDD 1.62 V, VDDIO 3.63 V (slowest edge 0.858 V/ns), all against 250 ps (failing).
 
 ## Model
 
