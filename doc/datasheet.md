@@ -33,7 +33,7 @@ culvert_outbuf is a single-bit output buffer in SKY130 for the pixel-data bus of
 
 VDD and VDDIO may come up in either order and independently of each other. With VDDIO up before VDD, PAD is driven briefly while VDD comes up, before the ninth CLK falling edge, and VDDIO sees a short crowbar current (failing); with VDD up first PAD stays in high impedance. With VDDIO up and VDD at 0 V the buffer draws under 1 uA from VDDIO, VDD, VREF and PAD. The range detector sets RANGE_1V8 low within 10 ns of VDDIO rising through 2.58 to 2.60 V, without waiting for CLK, at the corners where it was run. At sf, -40 C with VDD 1.62 V it does not read the 3.3 V range at VDDIO 2.97 V (failing, see Not met).
 
-Every detector reading is specified with VREF at 1.2 V exactly. The thresholds are taken from VREF and the ramps are powered from it, so an error of VREF moves the readings. At tt, VREF at 1.176 V makes N read slow and VREF at 1.224 V makes it read fast, in both ranges (failing; the detector bench run once outside CI with VREF scaled, detectors and divider extracted). VREF must therefore come from an accurate reference.
+Every detector reading is specified with VREF at 1.2 V exactly. The thresholds are taken from VREF and the ramps are powered from it, so an error of VREF moves the readings. At tt, VREF at 1.176 V makes N read slow and VREF at 1.224 V makes it read fast, in both ranges (failing; the detector bench run once with `signoff sim` outside CI with VREF scaled, reported on the schematic). VREF must therefore come from an accurate reference.
 
 The package model that every figure assumes is 2 nH and 0.2 ohm in series with each signal pin and 0.5 pF from the die pad to board ground, 1 nH and 0.1 ohm in each supply pin, and one VSSIO pin shared by four buffers.
 
