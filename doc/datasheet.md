@@ -172,7 +172,7 @@ The threshold divider and both corner detectors are drawn (gdstk scripts under l
 
 ## Not met or not measured
 
-- Between the locked corners the slew spread and the jitter fail, because the P reading moves the wrong way with temperature. The link bench (64 bits, no ripple, schematic, `signoff sim` outside CI on commit 30bb6d3) gave 0.890 V/ns at tt, 85 C, VDD 1.98 V, VDDIO 1.62 V and 1.546 V/ns at tt, -40 C, VDD 1.62 V, VDDIO 1.98 V (ratio 1.74 in the 1.8 V range), and 0.893 V/ns at ff, 85 C, VDD 1.62 V, VDDIO 3.63 V and 1.567 V/ns at tt, -40 C, VDD 1.62 V, VDDIO 2.97 V (ratio 1.75 in the 3.3 V range), against at most 1.6 (failing). Its jitter was 264 ps at the first point and 317 ps at ff, 85 C, VDD 1.62 V, VDDIO 3.63 V without ripple, against 250 ps (failing). Every bit was read and every edge stayed inside 0.8 to 1.6 V/ns. With 100 mV p-p at 10 MHz on VDDIO (link_ripple, 127 bits) the jitter was 297 to 396 ps at three such points, and the fastest edge at tt, -40 C, VDD 1.62 V, VDDIO 1.98 V reached 1.685 V/ns (failing). The README lists the points.
+- Between the locked corners the slew spread and the jitter fail, because the P reading moves the wrong way with temperature. The link bench (64 bits, no ripple, schematic, `signoff sim` outside CI on commit 30bb6d3) gave 0.890 V/ns at tt, 85 C, VDD 1.98 V, VDDIO 1.62 V and 1.546 V/ns at tt, -40 C, VDD 1.62 V, VDDIO 1.98 V (ratio 1.74 in the 1.8 V range), and 0.893 V/ns at ff, 85 C, VDD 1.62 V, VDDIO 3.63 V and 1.567 V/ns at tt, -40 C, VDD 1.62 V, VDDIO 2.97 V (ratio 1.75 in the 3.3 V range), against at most 1.6 (failing). Its jitter was 264 ps at the first point and 317 ps at ff, 85 C, VDD 1.62 V, VDDIO 3.63 V without ripple, against 250 ps (failing). Without ripple every bit was read and every edge stayed inside 0.8 to 1.6 V/ns. With 100 mV p-p at 10 MHz on VDDIO (link_ripple, 127 bits) the jitter was 297 to 396 ps at three such points, and the fastest edge at tt, -40 C, VDD 1.62 V, VDDIO 1.98 V reached 1.685 V/ns (failing). The README lists the points.
 - At sf, -40 C with VDD 1.62 V and VDDIO 2.97 V the range detector reads the 1.8 V range, so only the 1.8 V parts drive the 3.3 V pad, with edges outside 0.8 to 1.6 V/ns (failing).
 - Disabled leakage at ff, 85 C is 8.4 to 8.7 uA against the stretch goal of 1 uA (the specification's row is a stretch row).
 - At ss, -40 C with low supplies, which lies outside the five locked corners, the fall leads the rise by 68 ps in the 1.8 V range, against the 50 ps that the design holds at the locked corners (`make crossings`, doc/design_notes.md).

@@ -293,4 +293,4 @@ Where the CPU goes. Every bench that holds the whole buffer costs 0.6 to 0.9 CPU
 
 ## Between the locked corners
 
-**The compensation mis-tracks temperature and the two supplies.** The link bench (64 bits, no ripple, schematic, `signoff sim` on commit 30bb6d3, outside CI) at four points of the PVT cube gave slew ratios of 1.74 (1.8 V range, 0.890 V/ns at tt, 85 C, VDD 1.98, VDDIO 1.62 against 1.546 V/ns at tt, -40 C, VDD 1.62, VDDIO 1.98) and 1.75 (3.3 V range, 0.893 V/ns at ff, 85 C, VDD 1.62, VDDIO 3.63 against 1.567 V/ns at tt, -40 C, VDD 1.62, VDDIO 2.97), and 264 and 317 ps of jitter at the first and last of these without ripple. link_ripple gave 331, 297 and 396 ps at tt, -40 C, VDD 1.62, VDDIO 1.98; ss, 85 C, VDD and VDDIO 1.98; and ff, 85 C, VDD 1.62, VDDIO 3.63. The cause is the P reading: the P stack's current rises with temperature at ss (11.6 to 16.7% from -40 to 85 C in sizing/skew_devices.py) and is nearly flat at ff, while the 3.3 V driver PMOS loses about 18%. So P reads slow at tt, -40 C (codes P2 N1 V0 D2, 247 ps of rise against fall) and fast at 85 C. In that sweep an lvt PMOS at 1.2 V falls with heat only in deep triode (|VDS| 0.1 V, -7.1% at ss to -13.2% at ff), which a ramp rising from 0 V cannot keep, so the mend needs a ramp held near VREF or a temperature bin. Not mended yet, the rows and the figures stand as failing in the README and the datasheet.
+**The compensation mis-tracks temperature and the two supplies.** The link bench (64 bits, no ripple, schematic, `signoff sim` on commit 30bb6d3, outside CI) at four points of the PVT cube gave slew ratios of 1.74 (1.8 V range, 0.890 V/ns at tt, 85 C, VDD 1.98, VDDIO 1.62 against 1.546 V/ns at tt, -40 C, VDD 1.62, VDDIO 1.98) and 1.75 (3.3 V range, 0.893 V/ns at ff, 85 C, VDD 1.62, VDDIO 3.63 against 1.567 V/ns at tt, -40 C, VDD 1.62, VDDIO 2.97), and 264 and 317 ps of jitter at the first and last of these without ripple. link_ripple gave 331, 297 and 396 ps at tt, -40 C, VDD 1.62, VDDIO 1.98; ss, 85 C, VDD and VDDIO 1.98; and ff, 85 C, VDD 1.62, VDDIO 3.63. The cause is the P reading: the P stack's current rises with temperature at ss (11.6 to 16.7% from -40 to 85 C in sizing/skew_devices.py) and is nearly flat at ff, while the 3.3 V driver PMOS loses about 18%. So P reads slow at tt, -40 C (codes P2 N1 V0 D2, 247 ps of rise against fall) and fast at 85 C. In that sweep an lvt PMOS at 1.2 V falls with heat only in deep triode (|VDS| 0.1 V, -7.1% at ss to -13.2% at ff), which a ramp rising from 0 V cannot keep, so the mend needs a ramp held near VREF or a temperature bin. Not mended yet. The figures stand as failing in the README, the datasheet and signoff/pending; no CI row holds these points yet.
