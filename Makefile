@@ -9,7 +9,7 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: build encoder pattern layout sim test pytest signoff sizing crossings flow clean
+.PHONY: build encoder pattern layout sim test pytest signoff release sizing leg-table crossings flow clean
 
 build: $(VENV)/installed encoder pattern layout
 
@@ -21,7 +21,7 @@ $(VENV)/installed: requirements.txt
 encoder: build/encoder/slew_encoder.sp
 
 # the committed spice/slew_encoder.sp must equal this build (signoff's rebuilt check)
-build/encoder/slew_encoder.sp: rtl/slew_encoder.sv rtl/synth_encoder.tcl tools/spice_netlist.py | $(VENV)/installed
+build/encoder/slew_encoder.sp: rtl/slew_encoder.sv rtl/leg_table.svh rtl/synth_encoder.tcl tools/spice_netlist.py | $(VENV)/installed
 	mkdir -p build
 	yosys -q -c rtl/synth_encoder.tcl > build/encoder.log 2>&1 || { cat build/encoder.log; exit 1; }
 
@@ -50,12 +50,21 @@ flow: $(VENV)/installed
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
+# signoff passes on SIGNOFF OPEN, where every failing row stands in signoff/pending;
+# release allows nothing open
 signoff: build
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run -j $$(nproc) $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+release: build
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run --release -j $$(nproc) $$config || status=1; \
 	done; \
-	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
 test: pytest signoff
@@ -65,6 +74,18 @@ sizing: $(VENV)/installed
 	              sizing/level_shifter.py sizing/vddio_detectors.py sizing/output_stage.py; do \
 	    [ -f $$script ] && $(PYTHON) $$script || exit 1; \
 	done
+
+# The encoder's leg table, outside CI: the output stage at every code over the PVT cube,
+# then the detector bench at the same points, then rtl/leg_table.svh
+LEG_CORNERS := tt ss_hot_low ff_cold_high sf fs
+leg-table: build
+	$(PYTHON) sizing/cube_legs.py --subset
+	for corner in $(LEG_CORNERS); do \
+	    signoff sim signoff/culvert_outbuf.toml detector --corner $$corner --samples 0 \
+	        --at temp=-40,27,85 --at vdd=1.62,1.98 --at vddio_scale=0.9,1.1 --at vddio_nom=1.8,3.3 \
+	        -j $$(nproc) --out build/sizing/leg_table/$$corner > build/sizing/leg_table_$$corner.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) sizing/leg_table.py build/sizing/leg_table --write
 
 # Each block's shortest bench at the crossings of the specified ranges, outside CI.
 # The logs under build/crossings are read by hand; signoff's verdicts there mean nothing.

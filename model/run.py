@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 
 import link_pattern  # noqa: E402
 import linkmeas  # noqa: E402
-from model import driver, spice, stage, tables  # noqa: E402
+from model import driver, legs, spice, stage, tables  # noqa: E402
 
 START_NS = 10.0
 RIPPLE_V = 0.05
@@ -61,7 +61,8 @@ def reference_run(env, stage_model, codes, range_1v8):
 def main():
     try:
         env = spice.environment()
-        codes, range_3v3 = stage.read_codes(env)
+        readings, range_3v3 = stage.read_codes(env)
+        codes = legs.codes(readings, not range_3v3)
         characterised = stage.characterise(env, codes, range_3v3)
         path = env["folder"] / "model_tables.json"
         characterised.save(path)
@@ -82,10 +83,11 @@ def main():
             figures["slew_error_pct"] = error
             figures.update({f"reference_{key}": value for key, value in reference_slews.items()})
             figures.update({f"unrippled_{key}": value for key, value in model_slews.items()})
-    except (spice.SimulationError, tables.TableError, linkmeas.WaveError) as error:
+    except (spice.SimulationError, tables.TableError, linkmeas.WaveError, legs.LegTableError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    figures.update({f"reading_{group}": value for group, value in readings.items()})
     figures.update({f"code_{group}": value for group, value in codes.items()})
     figures["range_3v3"] = int(range_3v3)
     for edge in ("rise", "fall"):

@@ -2,7 +2,8 @@
 // the driver legs. Each group (P, N, V and D) holds a code from 0 (fast, or supply high)
 // to 2 (slow, or supply low), reads its flags at every other CLK falling edge once ARM has
 // held off the first two readings after OE rises, and moves the code one step toward the
-// reading only after four successive readings lie on the same side of it. OE low keeps
+// reading only after four successive readings lie on the same side of it. The leg table
+// then maps the four held codes and the range to the codes that reach the legs. OE low keeps
 // the codes and the range qualification (RESET or power-good clears the codes, power-good
 // alone the range), and after OE rises every output reads 000 until the second armed
 // reading, each of the two readings stepping a kept code toward it at once. After that
@@ -148,13 +149,32 @@ module slew_encoder (
     end
   end
 
+  // Leg table
+  // The codes that drive the legs come from all four readings at once, because the P
+  // reading drifts with temperature and the supplies move the two edges apart.
+  `include "leg_table.svh"
+
+  logic [2*GROUPS-1:0] readings;
+  logic [2*GROUPS-1:0] codes;
+
+  always_comb begin
+    for (int g = 0; g < GROUPS; g++)
+      readings[2*(GROUPS-1-g) +: 2] = extreme[g] ? (fast_side[g] ? 2'd0 : 2'd2) : 2'd1;
+  end
+  assign codes = leg_codes(range_1v8, readings);
+
   // Output overrides
   // ready holds every output at 000 while OE or power-good is low and until the second
   // reading after they rise.
   logic [GROUPS-1:0] stat_mid;
   logic [GROUPS-1:0] stat_top;
-  assign stat_mid = {GROUPS{ready}} & ~({GROUPS{~en}} & extreme & fast_side);
-  assign stat_top = {GROUPS{ready}} & ({GROUPS{en}} | (extreme & ~fast_side));
+
+  always_comb begin
+    for (int g = 0; g < GROUPS; g++) begin
+      stat_mid[g] = ready & (en | (codes[2*(GROUPS-1-g) +: 2] != 2'd0));
+      stat_top[g] = ready & (en | (codes[2*(GROUPS-1-g) +: 2] == 2'd2));
+    end
+  end
 
   assign pstat = {stat_top[0], stat_mid[0], ready};
   assign nstat = {stat_top[1], stat_mid[1], ready};

@@ -26,7 +26,7 @@ def simulate(name, sources, defines, work):
         if not source.is_file():
             raise RuntimeError(f"{name}: missing {source}")
     image = work / f"{name}.vvp"
-    compile_command = ["iverilog", "-g2012", "-o", str(image)]
+    compile_command = ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(image)]
     compile_command += [f"-D{define}" for define in defines] + [str(s) for s in sources]
     result = subprocess.run(compile_command, capture_output=True, text=True)
     if result.returncode != 0:

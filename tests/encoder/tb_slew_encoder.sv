@@ -134,11 +134,21 @@ module tb_slew_encoder;
     end
   end
 
+  // The legs take their codes from the same table as the RTL, over the model's readings
+  `include "leg_table.svh"
+
+  function automatic int model_leg_code(int group);
+    logic [7:0] codes;
+    codes = leg_codes(model_qualified && range_3v3 === 1'b0,
+                      {2'(model_code[0]), 2'(model_code[1]), 2'(model_code[2]), 2'(model_code[3])});
+    return codes[2*(GROUPS-1-group) +: 2];
+  endfunction
+
   function automatic logic [2:0] expected_stat(int group);
     if (!model_ready) return 3'b000;
     if (en === 1'b1) return 3'b111;
     if (reset === 1'b1) return 3'b011;
-    case (model_code[group])
+    case (model_leg_code(group))
       0: return 3'b001;
       1: return 3'b011;
       default: return 3'b111;
@@ -467,6 +477,18 @@ module tb_slew_encoder;
     readings(1, 2, 0, 2, 2);
     expect_code(3, 2, "fourth reading after the window");
     expect_stats({3'b111, 3'b001, 3'b111, 3'b111}, "fourth reading after the window");
+
+    // Leg table
+    // P slow with N typical and VDDIO high is a cold typical part in the 1.8 V range, and
+    // takes fewer legs than its readings. The 3.3 V range has its own entry for the same readings.
+    readings(12, 2, 1, 0, 2);
+    expect_stats({3'b001, 3'b001, 3'b001, 3'b111}, "leg table, 1.8 V range");
+    `ASYNC(range_3v3, 1'b1)
+    expect_stats({3'b111, 3'b111, 3'b001, 3'b111}, "leg table, 3.3 V range");
+    cycles(2);
+    `ASYNC(range_3v3, 1'b0)
+    cycles(6);
+    expect_range(1'b1, "range qualified again after the table check");
 
     // RESET while OE is low: the first enable counts four readings
     `ASYNC(oe, 1'b0)

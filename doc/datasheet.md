@@ -1,6 +1,6 @@
 # culvert_outbuf datasheet
 
-culvert_outbuf is a single-bit output buffer in SKY130 for the pixel-data bus of imaging chips. It drives a 5 pF board load through the package at 200 Mb/s from a 1.8 V or a 3.3 V VDDIO and holds the 20-80% slew rate at the load between 0.8 and 1.6 V/ns at the typical, slow and fast corners over the supply and temperature ranges (see Not met for the exceptions). Two skew-inverter ramps read the process (P and N), two level detectors read VDDIO and core VDD, and an encoder turns the four readings into thermometer codes that switch legs of a segmented g5v0d10v5 driver. The buffer finds its codes within 16 CLK cycles after RESET falls or power comes up, and a code then moves one step only after four agreeing readings, so supply ripple during data does not move it. OE low keeps the codes, and after OE rises again PAD stays in high impedance until the ninth CLK falling edge, while two readings confirm or correct every kept code.
+culvert_outbuf is a single-bit output buffer in SKY130 for the pixel-data bus of imaging chips. It drives a 5 pF board load through the package at 200 Mb/s from a 1.8 V or a 3.3 V VDDIO and holds the 20-80% slew rate at the load between 0.8 and 1.6 V/ns at the typical, slow and fast corners over the supply and temperature ranges (see Not met for the exceptions). Two skew-inverter ramps read the process (P and N), two level detectors read VDDIO and core VDD, and an encoder maps the four readings through a leg table to thermometer codes that switch legs of a segmented g5v0d10v5 driver. The buffer finds its codes within 16 CLK cycles after RESET falls or power comes up, and a code then moves one step only after four agreeing readings, so supply ripple during data does not move it. OE low keeps the codes, and after OE rises again PAD stays in high impedance until the ninth CLK falling edge, while two readings confirm or correct every kept code.
 
 ## Pins
 
@@ -13,7 +13,7 @@ culvert_outbuf is a single-bit output buffer in SKY130 for the pixel-data bus of
 | RESET | in | VDD | 0 to VDD | Override, high forces the typical codes and clears the filter. EN wins over RESET |
 | VREF | in | analog | 1.2 V, at most 500 ohm | Reference for every threshold, decoupled on die by 10 pF. Every reading is specified with VREF at 1.2 V exactly, so VREF must come from an accurate reference |
 | PAD | out | VDDIO | 0 to VDDIO | To the package signal pin |
-| PSTAT[2:0], NSTAT[2:0], VSTAT[2:0], DSTAT[2:0] | out | VDD | codes | P corner, N corner, VDDIO level and core VDD level, for test and for further output stages |
+| PSTAT[2:0], NSTAT[2:0], VSTAT[2:0], DSTAT[2:0] | out | VDD | codes | Leg codes of the P corner, N corner, VDDIO level and core VDD level groups, from the leg table over all four readings, for test and for further output stages |
 | RANGE_1V8 | out | VDD | flag | Qualified 1.8 V range, for further output stages. Wrongly high at sf, -40 C with VDD 1.62 V and VDDIO 2.97 V (failing) |
 | VDD, VDDIO, VSS | supply | | see below | VSS is the die ground of the core and the IO |
 
@@ -39,7 +39,9 @@ The package model that every figure assumes is 2 nH and 0.2 ohm in series with e
 
 ## Codes
 
-| Reading | Group bits [2:0] | Legs of the group |
+Each group's code is its reading, except for the sets of four readings that the leg table lists (rtl/leg_table.svh: 11 entries in the 1.8 V range, 13 in the 3.3 V range), where one group's code also depends on the other readings. For example, in the 1.8 V range P slow, N typical, VDDIO high and VDD low (a typical part at -40 C with VDD at 1.62 V) gives codes 0, 0, 0, 2 and not 2, 1, 0, 2, because at -40 C the P reading errs slow.
+
+| Code | Group bits [2:0] | Legs of the group |
 |---|---|---|
 | fast, or VDDIO or VDD high | 001 | base leg |
 | typical, or nominal supply | 011 | base and middle legs |
