@@ -18,7 +18,9 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.1
+# The leg table's paths to the outputs have half a cycle less the duty loss, so the
+# resizer repairs setup to 0.3 ns to close them at the slow corner
+export SETUP_SLACK_MARGIN = 0.3
 
 # Floorplan
 export CORE_UTILIZATION = 30

@@ -20,7 +20,7 @@ In the 3.3 V range each leg is driven through a level shifter and a VDDIO final 
 
 ## Results
 
-The figures below come from the `signoff run --release` inside `.ci/run` on a clean clone of commit 58c4460 (2026-12-24, 8 cores), which ended SIGNOFF PASS for both configurations with an empty pending list. The two corner detectors and the threshold divider are simulated from their extracted layouts (C-only extraction by signoff); every other block is simulated from its schematic with estimated wire loads. The model rows come from the Python model. doc/datasheet.md lists every row with its worst figure and corner.
+The figures below come from the `signoff run --release` inside `.ci/run` on a clean clone of commit 58c4460 (2026-12-24, 8 cores), which ended SIGNOFF PASS for both configurations with an empty pending list. The leg table added since keeps the codes that the five locked corners read. `.ci/run` on a clean clone of commit b3e1b6b, which added it, repeated every row: it ended SIGNOFF FAIL on encoder_setup_slack (-0.046 ns), with the two 1.8 V cube rows open, and every other row passed (link_ripple_jitter 147.6 ps at 1.8 V and 101.1 ps at 3.3 V, model jitter up to 163.4 ps). The flow's setup repair margin was then raised, and `signoff sim` of encoder_flow gave 0.020 ns setup and 0.131 ns hold slack; the whole `.ci/run` was not repeated after that change. The figures between the locked corners come from the b3e1b6b run. The two corner detectors and the threshold divider are simulated from their extracted layouts (C-only extraction by signoff); every other block is simulated from its schematic with estimated wire loads. The model rows come from the Python model. doc/datasheet.md lists every row with its worst figure and corner.
 
 The link bench sends the first 64 bits of PRBS7 at 200 Mb/s through the package into 5 pF, starting 16 CLK cycles after RESET. Codes are the final PSTAT, NSTAT, VSTAT and DSTAT group bits; rise against fall is the difference of the mean DOUT-to-load delays of rising and falling edges at VDDIO/2.
 
@@ -42,8 +42,8 @@ The link bench sends the first 64 bits of PRBS7 at 200 Mb/s through the package 
 | Slew, 1.8 V range | 0.8 to 1.6 V/ns | 1.09 to 1.18 V/ns | five corners | met |
 | Slew, 3.3 V range | 0.8 to 1.6 V/ns | 1.13 to 1.15 V/ns | five corners | met |
 | Slew ratio across corners | at most 1.6 (stretch 1.4) | 1.08 (1.8 V), 1.03 (3.3 V) | five locked corners | met, stretch met |
-| Slew ratio with points between the locked corners | at most 1.6 | 1.87 (1.8 V), 1.55 (3.3 V) | seven points of the PVT cube (below) and the locked corners | failing (1.8 V), met (3.3 V) |
-| Jitter between the locked corners | at most 250 ps | 163 ps (1.8 V), 84 ps (3.3 V), link_ripple | three points of the PVT cube (below) | met |
+| Slew ratio with points between the locked corners | at most 1.6 | 1.87 (1.8 V), 1.55 (3.3 V) | seven points of the PVT cube (below) and the locked corners, CI run of b3e1b6b | failing (1.8 V), met (3.3 V) |
+| Jitter between the locked corners | at most 250 ps | 155 ps (1.8 V), 82 ps (3.3 V), link_ripple | three points of the PVT cube (below), CI run of b3e1b6b | met |
 | Eye height | at least 70% of VDDIO | 97.7 to 99.98 % | ten runs | met |
 | Detector codes, fast and slow | 0 and 2 | 0 at ff_cold_high, 2 at ss_hot_low | both ranges | met |
 | Distinct P and N codes | at least 1 | 1 | sf, fs | met, in both configurations |
@@ -54,7 +54,7 @@ The link bench sends the first 64 bits of PRBS7 at 200 Mb/s through the package 
 | Model jitter | at most 250 ps | 77.8 to 163.3 ps | five locked corners, both ranges | met |
 | Model slew against the transistors | at most 10% | 0.16% (1.8 V), 0.73% (3.3 V) | tt | met |
 | Encoder testbench and reset test | 0 failures, 0 unknowns | 0, 0 | RTL and gates | met |
-| Encoder flow: setup slack, hold slack, route violations | 0, 0, 0 | 0.850 ns, 0.131 ns, 0 | slow and fast Liberty, 5% derate | met |
+| Encoder flow: setup slack, hold slack, route violations | 0, 0, 0 | 0.020 ns, 0.131 ns, 0 | slow and fast Liberty, 5% derate, `signoff sim` after b3e1b6b | met |
 
 Rows of our own, from the design reviews:
 
@@ -88,23 +88,23 @@ The drawn-block configuration (signoff/corner_detectors.toml, kind analog) passe
 
 All four planted faults are caught in the same run: the shifted via (LVS), the exchanged comparator taps (code_typical_duty), the level shifter shrunk to the kit's minimum PMOS width (model_jitter_slow_3v3) and the swapped VSTAT and DSTAT groups in the encoder (encoder_bench).
 
-The run took 326.5 CPU minutes (user and system time of the whole `.ci/run`) and 46 minutes on 8 cores, against 200 CPU minutes and 30 minutes. This miss stands in signoff/pending (cpu_budget), and doc/design_notes.md gives the CPU of each bench and what it is spent on.
+The run took 326.5 CPU minutes (user and system time of the whole `.ci/run`) and 46 minutes on 8 cores, against 200 CPU minutes and 30 minutes. The run of b3e1b6b took 882.8 CPU minutes and 116 minutes. This miss stands in signoff/pending (cpu_budget), and doc/design_notes.md gives the CPU of each bench and what it is spent on.
 
 `make crossings` was run outside CI on the same design (doc/design_notes.md, Crossings). Every crossing read every bit, and one misses a row that holds at the locked corners: at ss, -40 C and low supplies the fall leads the rise by 68 ps in the 1.8 V range.
 
-Between the locked corners, where temperature and the two supplies sit at different ends from the process, the sensors mis-track: the P reading errs slow when cold and fast when hot, and some readings sit inside their comparator's hysteresis. The leg table (rtl/leg_table.svh, made by `make leg-table`) maps the four readings at once, so that such a part still gets legs that fit. CI holds seven points of the PVT cube with the link bench (slews in both ranges, with a ratio goal per range over every slew row) and three with link_ripple and the model (jitter). The figures below are from `signoff sim` outside CI on the schematic of this design:
+Between the locked corners, where temperature and the two supplies sit at different ends from the process, the sensors mis-track: the P reading errs slow when cold and fast when hot, and some readings sit inside their comparator's hysteresis. The leg table (rtl/leg_table.svh, made by `make leg-table`) maps the four readings at once, so that such a part still gets legs that fit. CI holds seven points of the PVT cube with the link bench (slews in both ranges, with a ratio goal per range over every slew row) and three with link_ripple and the model (jitter). The slew figures below come from the link runs of `.ci/run` on a clean clone of commit b3e1b6b (schematic, detectors and divider extracted):
 
 | Point | Range | Codes P, N, V, D | Slowest and fastest edge | Rise against fall | Jitter |
 |---|---|---|---|---|---|
-| tt, -40 C, VDD 1.62 V, VDDIO 1.98 V | 1.8 V | 0, 0, 0, 2 | 0.979 to 1.052 V/ns | 9 ps | 32 ps |
-| tt, 85 C, VDD 1.98 V, VDDIO 1.62 V | 1.8 V | 1, 1, 2, 0 | 0.890 to 1.138 V/ns | 152 ps | 166 ps |
-| ss, -40 C, VDD 1.62 V, VDDIO 1.98 V | 1.8 V | 2, 2, 0, 2 | 1.356 to 1.664 V/ns (failing) | 121 ps | 236 ps |
-| tt, -40 C, VDD 1.62 V, VDDIO 2.97 V | 3.3 V | 1, 1, 2, 2 | 1.385 to 1.504 V/ns | 45 ps | 60 ps |
-| ff, 85 C, VDD 1.62 V, VDDIO 3.63 V | 3.3 V | 0, 1, 1, 2 | 1.239 to 1.274 V/ns | 3 ps | 36 ps |
-| ff, -40 C, VDD 1.62 V, VDDIO 2.97 V | 3.3 V | 0, 0, 2, 2 | 1.383 to 1.555 V/ns | 8 ps | 22 ps |
-| ss, 85 C, VDD 1.98 V, VDDIO 2.97 V | 3.3 V | 1, 1, 2, 0 | 1.005 to 1.099 V/ns | 75 ps | 107 ps |
+| tt, -40 C, VDD 1.62 V, VDDIO 1.98 V | 1.8 V | 0, 0, 0, 2 | 0.979 to 1.052 V/ns | 13 ps | 29 ps |
+| tt, 85 C, VDD 1.98 V, VDDIO 1.62 V | 1.8 V | 1, 1, 2, 0 | 0.890 to 1.138 V/ns | 154 ps | 165 ps |
+| ss, -40 C, VDD 1.62 V, VDDIO 1.98 V | 1.8 V | 2, 2, 0, 2 | 1.355 to 1.662 V/ns (failing) | 126 ps | 242 ps |
+| tt, -40 C, VDD 1.62 V, VDDIO 2.97 V | 3.3 V | 1, 1, 2, 2 | 1.386 to 1.504 V/ns | 44 ps | 57 ps |
+| ff, 85 C, VDD 1.62 V, VDDIO 3.63 V | 3.3 V | 0, 1, 1, 2 | 1.238 to 1.274 V/ns | 4 ps | 38 ps |
+| ff, -40 C, VDD 1.62 V, VDDIO 2.97 V | 3.3 V | 0, 0, 2, 2 | 1.383 to 1.556 V/ns | 6 ps | 23 ps |
+| ss, 85 C, VDD 1.98 V, VDDIO 2.97 V | 3.3 V | 1, 1, 2, 0 | 1.005 to 1.099 V/ns | 75 ps | 104 ps |
 
-These are 64 bits without ripple. The 3.3 V range holds a ratio of 1.55 over these points and the locked corners. The 1.8 V range fails: at ss, -40 C with VDD 1.62 V and VDDIO 1.98 V the VDDIO reading is still typical when data starts and the first edges reach 1.664 V/ns, so the ratio is 1.87 (at most 1.6, failing, in signoff/pending). With 100 mV p-p at 10 MHz on VDDIO (link_ripple, 127 bits) the jitter is 163 ps at tt, -40 C, VDD 1.62 V, VDDIO 1.98 V, 133 ps at ss, 85 C, VDD and VDDIO 1.98 V and 84 ps at ff, 85 C, VDD 1.98 V, VDDIO 3.63 V, and the model gives 140, 120 and 78 ps there (at most 250 ps, met). Before the leg table these points gave 331, 297 and, at ff, 85 C with VDD 1.62 V, 396 ps.
+These are 64 bits without ripple. The 3.3 V range holds a ratio of 1.55 over these points and the locked corners. The 1.8 V range fails: at ss, -40 C with VDD 1.62 V and VDDIO 1.98 V the VDDIO reading is still typical when data starts and the first edges reach 1.662 V/ns, so the ratio is 1.87 (at most 1.6, failing, in signoff/pending). With 100 mV p-p at 10 MHz on VDDIO (link_ripple, 127 bits, same run) the jitter is 155 ps at tt, -40 C, VDD 1.62 V, VDDIO 1.98 V, 121 ps at ss, 85 C, VDD and VDDIO 1.98 V and 82 ps at ff, 85 C, VDD 1.98 V, VDDIO 3.63 V, and the model gives 140, 120 and 78 ps there (at most 250 ps, met). Before the leg table `signoff sim` gave 331 and 297 ps at the first two and 396 ps at ff, 85 C with VDD 1.62 V.
 
 ## Model
 

@@ -297,22 +297,26 @@ Where the CPU goes. Every bench that holds the whole buffer costs 0.6 to 0.9 CPU
 
 **Attempt 1: a leg table over the four readings.** The encoder keeps its four held readings and maps them, with the range, through rtl/leg_table.svh to the codes that reach the legs, so one reading can move the other side's legs (a cold typical part that reads P slow with N typical gets fewer pull-up legs than a slow part). `make leg-table` makes the table: sizing/cube_legs.py runs the output stage alone at every code at 56 points of the cube (tt, ss and ff at both temperature ends against every supply end, sf and fs at two ends), the detector bench runs at the same points, and sizing/leg_table.py picks for each reading the codes that keep every edge of the range inside one window of at most 1.55, with the least rise against fall within it. A point whose P ramp lies within 10 mV of a tap pair counts under both readings. Readings of the five locked corners keep their own codes, and so does every reading met at no cube end (V or D typical), because no cube run covers it. On the output stage alone the table gives 0.894 to 1.385 V/ns (1.55) in the 1.8 V range and 1.013 to 1.548 V/ns (1.53) in the 3.3 V range, with rise against fall within 135 and 51 ps.
 
-On the whole buffer (link bench, 64 bits, schematic, `signoff sim` outside CI on the tree of this change):
+On the whole buffer (link bench, 64 bits, schematic with the detectors and divider extracted, the runs of `.ci/run` on a clean clone of commit b3e1b6b; the before column from `signoff sim` outside CI on commit 30bb6d3):
 
 | Point | Range | Final codes P, N, V, D | Edges (V/ns) | Rise against fall | Jitter | Before the table |
 |---|---|---|---|---|---|---|
-| tt, -40 C, VDD 1.62, VDDIO 1.98 | 1.8 V | 0, 0, 0, 2 | 0.979 to 1.052 | 9 ps | 32 ps | 1.145 to 1.546, 247 ps, 264 ps |
-| tt, 85 C, VDD 1.98, VDDIO 1.62 | 1.8 V | 1, 1, 2, 0 | 0.890 to 1.138 | 152 ps | 166 ps | the same codes |
-| ss, -40 C, VDD 1.62, VDDIO 1.98 | 1.8 V | 2, 2, 0, 2 | 1.356 to 1.664 | 121 ps | 236 ps | the same codes |
-| tt, -40 C, VDD 1.62, VDDIO 2.97 | 3.3 V | 1, 1, 2, 2 | 1.385 to 1.504 | 45 ps | 60 ps | 1.386 to 1.567, 85 ps, 102 ps |
-| ff, 85 C, VDD 1.62, VDDIO 3.63 | 3.3 V | 0, 1, 1, 2 | 1.239 to 1.274 | 3 ps | 36 ps | 0.893 to 0.962, 170 ps, 317 ps |
-| ff, -40 C, VDD 1.62, VDDIO 2.97 | 3.3 V | 0, 0, 2, 2 | 1.383 to 1.555 | 8 ps | 22 ps | not run |
-| ss, 85 C, VDD 1.98, VDDIO 2.97 | 3.3 V | 1, 1, 2, 0 | 1.005 to 1.099 | 75 ps | 107 ps | not run |
+| tt, -40 C, VDD 1.62, VDDIO 1.98 | 1.8 V | 0, 0, 0, 2 | 0.979 to 1.052 | 13 ps | 29 ps | 1.145 to 1.546, 247 ps, 264 ps |
+| tt, 85 C, VDD 1.98, VDDIO 1.62 | 1.8 V | 1, 1, 2, 0 | 0.890 to 1.138 | 154 ps | 165 ps | the same codes |
+| ss, -40 C, VDD 1.62, VDDIO 1.98 | 1.8 V | 2, 2, 0, 2 | 1.355 to 1.662 | 126 ps | 242 ps | the same codes (1.356 to 1.664, 121 ps, 236 ps on commit d21c95a) |
+| tt, -40 C, VDD 1.62, VDDIO 2.97 | 3.3 V | 1, 1, 2, 2 | 1.386 to 1.504 | 44 ps | 57 ps | 1.386 to 1.567, 85 ps, 102 ps |
+| ff, 85 C, VDD 1.62, VDDIO 3.63 | 3.3 V | 0, 1, 1, 2 | 1.238 to 1.274 | 4 ps | 38 ps | 0.893 to 0.962, 170 ps, 317 ps |
+| ff, -40 C, VDD 1.62, VDDIO 2.97 | 3.3 V | 0, 0, 2, 2 | 1.383 to 1.556 | 6 ps | 23 ps | not run |
+| ss, 85 C, VDD 1.98, VDDIO 2.97 | 3.3 V | 1, 1, 2, 0 | 1.005 to 1.099 | 75 ps | 104 ps | not run |
 
-The ss, -40 C row was run on the netlists of commit d21c95a, before the table, because the final table keeps that point's codes. A first table had given it 0, 2, 1, 2, which read as VDDIO typical on VSTAT before a disable and would have failed oe_restart_down_v_before, so in the 1.8 V range V now keeps its reading (the window and the skew of the table did not change). The first table's run there gave 1.194 to 1.663 V/ns and showed the table's hazards: while V stepped, the combinational table passed through two other codes within 0.8 ns.
+The ss, -40 C point was also run on the netlists of commit d21c95a, before the table, which gave the same codes and edges. A first table had given it 0, 2, 1, 2, which read as VDDIO typical on VSTAT before a disable and would have failed oe_restart_down_v_before, so in the 1.8 V range V now keeps its reading (the window and the skew of the table did not change). The first table's run there gave 1.194 to 1.663 V/ns and showed the table's hazards: while V stepped, the combinational table passed through two other codes within 0.8 ns.
 
-The 3.3 V range now holds 1.005 to 1.555 V/ns over these points and the locked corners (1.55). The 1.8 V range does not. At ss, -40 C with VDD 1.62 V and VDDIO 1.98 V the VDDIO level detector's tap lies inside the hysteresis of its high comparator (0.928 V against taps of 0.926 and 0.933 V on the detector bench), so V stays typical until 402 ns, after data has started, and the reading P2 N2 V1 D2 keeps its own codes, whose pull-up gives 1.664 V/ns, with or without the table. The slowest 1.8 V point, tt, 85 C with VDD high and VDDIO low, keeps its codes because the same reading at -40 C is already at 1.17 V/ns. The 1.8 V ratio over the rows is 1.664 / 0.890 = 1.87.
+The 3.3 V range now holds 1.005 to 1.556 V/ns over these points and the locked corners (1.55). The 1.8 V range does not. At ss, -40 C with VDD 1.62 V and VDDIO 1.98 V the VDDIO level detector's tap lies inside the hysteresis of its high comparator (0.928 V against taps of 0.926 and 0.933 V on the detector bench), so V stays typical until 402 ns, after data has started, and the reading P2 N2 V1 D2 keeps its own codes, whose pull-up gives 1.662 V/ns (1.664 before the table). The slowest 1.8 V point, tt, 85 C with VDD high and VDDIO low, keeps its codes because the same reading at -40 C is already at 1.17 V/ns. The 1.8 V ratio over the rows is 1.662 / 0.890 = 1.87.
 
-With ripple (link_ripple, 127 bits, 100 mV p-p at 10 MHz on VDDIO, schematic, `signoff sim` outside CI) the jitter is now 163 ps at tt, -40 C, VDD 1.62, VDDIO 1.98 (331 before), 133 ps at ss, 85 C, VDD and VDDIO 1.98 (297 before) and 84 ps at ff, 85 C, VDD 1.98, VDDIO 3.63 (not run here before the table). The model gives 140, 120 and 78 ps at the same points. The first point still steps three codes during data, as its P reading settles.
+With ripple (link_ripple, 127 bits, 100 mV p-p at 10 MHz on VDDIO, the same CI run) the jitter is now 155 ps at tt, -40 C, VDD 1.62, VDDIO 1.98 (331 before, `signoff sim` on 30bb6d3), 121 ps at ss, 85 C, VDD and VDDIO 1.98 (297 before) and 82 ps at ff, 85 C, VDD 1.98, VDDIO 3.63 (not run here before the table). The model gives 140, 120 and 78 ps at the same points. The first point still steps four codes during data, as its P reading settles.
+
+**The table's outputs missed setup in the encoder flow.** The same CI run gave -0.046 ns of setup slack at the flow's slow corner, from extreme[0] through the table to DSTAT[2]: the codes now pass five gates after the falling-edge registers and must settle 5 ns before the next rising edge. The resizer had stopped at its 0.1 ns margin short of the target. With SETUP_SLACK_MARGIN at 0.3 ns, `signoff sim` of encoder_flow gave 0.020 ns setup and 0.131 ns hold slack with no route violation. The constraints did not change. A registered table would leave more slack and remove the hazards, and is not built.
+
+**The run's CPU grew with the encoder.** `.ci/run` on b3e1b6b took 882.8 CPU minutes and 116 minutes on 8 cores (326.5 and 46 on 58c4460). The seven link, three link_ripple and three model runs added were expected to cost about 110 CPU minutes. The rest is not traced. The likely cause is the encoder, which grew from 100 to 155 cells in the transistor netlist and is simulated in every whole-buffer run, but the CPU of each bench was not sampled in this run.
 
 What is left: the V and P readings that sit inside their comparators' hysteresis at some cube points, the readings at typical V or D that no cube run covers, and the temperature, which no reading carries. The architecture's temperature bin (the kit's PNP against VREF taps) is the next attempt. sizing/cube_legs.py also reports tables over a temperature bin from ideal readings (1.44 in both ranges, but 124 ps of rise against fall at 1.8 V, and one bin misread at a cube end breaks 1.6).
