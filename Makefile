@@ -52,19 +52,12 @@ pytest: build
 
 # signoff passes on SIGNOFF OPEN, where every failing row stands in signoff/pending;
 # release allows nothing open
-signoff: build
+signoff release: build
 	@status=0; \
 	for config in $(CONFIGS); do \
-	    signoff run -j $$(nproc) $$config || status=1; \
+	    signoff run $(if $(filter release,$@),--release) -j $$(nproc) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
-	exit $$status
-
-release: build
-	@status=0; \
-	for config in $(CONFIGS); do \
-	    signoff run --release -j $$(nproc) $$config || status=1; \
-	done; \
 	exit $$status
 
 test: pytest signoff

@@ -52,9 +52,9 @@ def test_missing_table_fails(tmp_path):
         legs.load(tmp_path / "leg_table.svh")
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
 def test_rtl_reads_the_same_table(tmp_path):
     """The RTL function and the model agree on every reading of both ranges."""
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp are needed"
     bench = tmp_path / "table.sv"
     bench.write_text("""module table_dump;
 `include "leg_table.svh"
