@@ -200,13 +200,13 @@ def main(argv=None):
     points = cube_points()
     for point in points:
         point["read"] = readings(args.readings, point)
-    missing = [p for p in points if p["read"] is None]
-    for point in missing:
-        print(f"no detector run at {point['process']} {point['temp']:+d} C VDD {point['vdd']} "
-              f"VDDIO x{point['scale']} {point['nominal']} V; point left out", file=sys.stderr)
+    missing = [f"{p['process']} {p['temp']:+d} C VDD {p['vdd']} VDDIO x{p['scale']} {p['nominal']} V"
+               for p in points if p["read"] is None]
+    if missing:
+        raise SystemExit("leg_table: no detector run at " + "; ".join(missing))
     tables = []
     for nominal in ("1.8", "3.3"):
-        table, groups = build([p for p in points if p["nominal"] == nominal and p["read"]], nominal)
+        table, groups = build([p for p in points if p["nominal"] == nominal], nominal)
         report(table, groups, nominal)
         tables.append((nominal, table))
     if args.write:
