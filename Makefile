@@ -9,7 +9,7 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: build encoder pattern layout sim test pytest signoff release sizing leg-table crossings flow clean
+.PHONY: build encoder pattern layout sim test pytest signoff release sizing leg-table crossings cube-jitter flow clean
 
 build: $(VENV)/installed encoder pattern layout
 
@@ -98,6 +98,21 @@ crossings: build
 	    > build/crossings/ripple_core_high.log 2>&1 || echo "ripple_core_high: signoff sim failed" & \
 	wait
 	grep -h "^\(detector\|link\|link_ripple\) " build/crossings/*.log
+
+# Transistor jitter at the three PVT-cube points of crossings/crossings.toml, outside CI
+cube-jitter: build
+	mkdir -p build/cube_jitter
+	signoff sim crossings/crossings.toml link_ripple --corner tt \
+	    --at temp=-40 --at vdd=1.62 --at vddio_scale=1.1 --at vddio_nom=1.8 -j 1 --out build/cube_jitter/tt_cold_1v8 \
+	    > build/cube_jitter/tt_cold_1v8.log 2>&1 || echo "tt_cold_1v8: signoff sim failed" & \
+	signoff sim crossings/crossings.toml link_ripple --corner ss_hot_low \
+	    --at temp=85 --at vdd=1.98 --at vddio_scale=1.1 --at vddio_nom=1.8 -j 1 --out build/cube_jitter/ss_hot_1v8 \
+	    > build/cube_jitter/ss_hot_1v8.log 2>&1 || echo "ss_hot_1v8: signoff sim failed" & \
+	signoff sim crossings/crossings.toml link_ripple --corner ff_cold_high \
+	    --at temp=85 --at vdd=1.98 --at vddio_scale=1.1 --at vddio_nom=3.3 -j 1 --out build/cube_jitter/ff_hot_3v3 \
+	    > build/cube_jitter/ff_hot_3v3.log 2>&1 || echo "ff_hot_3v3: signoff sim failed" & \
+	wait
+	grep -h "^row cube_jitter" build/cube_jitter/*.log
 
 clean:
 	rm -rf build

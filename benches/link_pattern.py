@@ -1,5 +1,6 @@
 """Stimulus of the link benches: PRBS7 at 200 Mb/s, 64 bits for link, all 127 for link_ripple,
-and the disable and re-enable of the oe_restart bench."""
+any shorter start of the sequence where a row sets bits, and the disable and re-enable of the
+oe_restart bench."""
 import sys
 from pathlib import Path
 
@@ -37,7 +38,8 @@ RESTART_BITS = RIPPLE_BITS[RESTART_SLICE[0]:RESTART_SLICE[1]]
 
 
 def pattern(count):
-    if count not in (COUNT, RIPPLE_COUNT):
+    """The first count bits of the sequence, as the DOUT source sends them until the run stops."""
+    if not 0 < count <= RIPPLE_COUNT:
         raise ValueError(f"no pattern of {count} bits")
     return RIPPLE_BITS[:count]
 

@@ -172,10 +172,52 @@ def size_strings():
     print()
 
 
+# tap select: candidate (nfet, pfet) pairs as model, W, L, and the corners where the tap is
+# highest (1.0 V at the top of either range) against the core supply that gates the pair
+TAP_GATES = {
+    "standard 1/0.15 um": (("nfet_01v8", 1, 0.15), ("pfet_01v8", 1, 0.15)),
+    "lvt 2/0.15 um and 2/0.35 um": (("nfet_01v8_lvt", 2, 0.15), ("pfet_01v8_lvt", 2, 0.35)),
+}
+TAP_CORNERS = [("tt", 27, 1.8), ("tt", -40, 1.62), ("ss", -40, 1.62), ("ss", -40, 1.98),
+               ("ss", 85, 1.62), ("sf", -40, 1.62), ("ff", -40, 1.98), ("tt", 85, 1.98)]
+TAP_V = 1.0
+
+
+def tap_gate_resistance(corner, temp, vdd, gates):
+    """Resistance of one transmission gate passing TAP_V, from 5 mV across it."""
+    (nmodel, nw, nl), (pmodel, pw, pl) = gates
+    deck = "tap select gate\n" + kit.header(corner, temp) + f"""vdd vdd 0 {vdd}
+va a 0 {TAP_V}
+vb b 0 {TAP_V - 0.005}
+{kit.mos("n", "a", "vdd", "b", "0", nmodel, nw, nl)}
+{kit.mos("p", "a", "0", "b", "vdd", pmodel, pw, pl)}
+.control
+op
+let r_gate = 0.005 / i(vb)
+print r_gate
+.endc
+.end
+"""
+    found = measures(kit.run(deck, RUNS / f"tapgate_{nmodel}_{corner}{temp}_{vdd}"))
+    return found["r_gate"]
+
+
+def size_tap_select():
+    print(f"Tap select of the level detector, resistance passing {TAP_V} V (kohm)")
+    for name, gates in TAP_GATES.items():
+        cells = [f"{corner} {temp:+d} C VDD {vdd}: {tap_gate_resistance(corner, temp, vdd, gates) / 1e3:.1f}"
+                 for corner, temp, vdd in TAP_CORNERS]
+        print(f"  {name}")
+        for start in range(0, len(cells), 4):
+            print("    " + " | ".join(cells[start:start + 4]))
+    print()
+
+
 def main():
     size_power_good()
     size_range_comparator()
     size_strings()
+    size_tap_select()
 
 
 if __name__ == "__main__":

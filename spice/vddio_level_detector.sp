@@ -62,10 +62,15 @@ XR1_6 R1_5 VSS VSS sky130_fd_pr__res_high_po w=1 l=91.97
 XPD1 TAP1 EN1_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1
 
 * tap select
-XTG3N TAP RANGE_3V3 TAP3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XTG3P TAP RANGE_N TAP3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XTG1N TAP RANGE_N TAP1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XTG1P TAP RANGE_3V3 TAP1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+* lvt, as the comparators' tap mux: the taps reach 1.0 V at the top of each range, where a
+* standard 1/0.15 um gate passes 18 kohm at tt but 165 kohm at ss, -40 C, VDD 1.62 V (and
+* 459 kohm at sf), too weak to pull TAP back from the comparators' kick between strobes; at
+* ss, -40 C, VDDIO 1.98 V TAP sagged 72 mV and V read typical. These pass 0.7 to 8.4 kohm
+* over the same corners (sizing/vddio_detectors.py), small beside the strings' 45 and 53 kohm.
+XTG3N TAP RANGE_3V3 TAP3 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XTG3P TAP RANGE_N TAP3 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XTG1N TAP RANGE_N TAP1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XTG1P TAP RANGE_3V3 TAP1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 * Each comparator kicks its inputs down at the strobe, and the threshold side kicks about as
 * hard. 290 fF roughly balances the two at tt: with the poly strings a 6 x 6 um cap moved the
 * V low trip up by more than 70 mV of VDDIO, and 17 x 17 um moved it down by 36 mV.

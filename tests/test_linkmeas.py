@@ -134,7 +134,7 @@ def test_status_codes_and_changes():
     assert found["code_changes_in_data"] == 0
 
 
-@pytest.mark.parametrize("count", ["", "sixty-four", "100"])
+@pytest.mark.parametrize("count", ["", "sixty-four", "0", "128"])
 def test_post_script_fails_on_a_bad_bit_count(tmp_path, count):
     (tmp_path / "link_bits.txt").write_text(count + "\n")
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "link_post.py"), str(tmp_path)],
@@ -278,8 +278,12 @@ def test_prbs7_patterns():
     windows = {tuple((full + full)[i:i + 7]) for i in range(127)}
     assert len(windows) == 127
     assert link_pattern.pattern(64) == full[:64] == link_pattern.BITS
-    with pytest.raises(ValueError):
-        link_pattern.pattern(100)
+    # the short start that the cube slew rows take: six lows, then both edges twice or more
+    assert link_pattern.pattern(24) == full[:24]
+    assert link_pattern.pattern(24)[:7] == [0, 0, 0, 0, 0, 0, 1]
+    for count in (0, 128, -1):
+        with pytest.raises(ValueError):
+            link_pattern.pattern(count)
 
 
 def restart_wave(before, after, on_ns=640.0, stray=None):
