@@ -9,7 +9,7 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: build encoder pattern layout sim test pytest signoff release sizing leg-table crossings cube-jitter flow clean
+.PHONY: build encoder pattern layout sim test pytest signoff release sizing leg-table crossings cube flow clean
 
 build: $(VENV)/installed encoder pattern layout
 
@@ -99,20 +99,28 @@ crossings: build
 	wait
 	grep -h "^\(detector\|link\|link_ripple\) " build/crossings/*.log
 
-# Transistor jitter at the three PVT-cube points of crossings/crossings.toml, outside CI
-cube-jitter: build
-	mkdir -p build/cube_jitter
-	signoff sim crossings/crossings.toml link_ripple --corner tt \
-	    --at temp=-40 --at vdd=1.62 --at vddio_scale=1.1 --at vddio_nom=1.8 -j 1 --out build/cube_jitter/tt_cold_1v8 \
-	    > build/cube_jitter/tt_cold_1v8.log 2>&1 || echo "tt_cold_1v8: signoff sim failed" & \
-	signoff sim crossings/crossings.toml link_ripple --corner ss_hot_low \
-	    --at temp=85 --at vdd=1.98 --at vddio_scale=1.1 --at vddio_nom=1.8 -j 1 --out build/cube_jitter/ss_hot_1v8 \
-	    > build/cube_jitter/ss_hot_1v8.log 2>&1 || echo "ss_hot_1v8: signoff sim failed" & \
-	signoff sim crossings/crossings.toml link_ripple --corner ff_cold_high \
-	    --at temp=85 --at vdd=1.98 --at vddio_scale=1.1 --at vddio_nom=3.3 -j 1 --out build/cube_jitter/ff_hot_3v3 \
-	    > build/cube_jitter/ff_hot_3v3.log 2>&1 || echo "ff_hot_3v3: signoff sim failed" & \
+# The PVT-cube points of crossings/crossings.toml, outside CI: link slews on 24 bits at seven
+# points, then link_ripple jitter at three. The logs under build/cube are read by hand.
+CUBE_SLEWS := tt:-40:1.62:1.1:1.8 tt:85:1.98:0.9:1.8 ss_hot_low:-40:1.62:1.1:1.8 \
+              tt:-40:1.62:0.9:3.3 ff_cold_high:85:1.62:1.1:3.3 ff_cold_high:-40:1.62:0.9:3.3 \
+              ss_hot_low:85:1.98:0.9:3.3
+CUBE_JITTER := tt:-40:1.62:1.1:1.8 ss_hot_low:85:1.98:1.1:1.8 ff_cold_high:85:1.98:1.1:3.3
+cube: build
+	mkdir -p build/cube
+	for bench in link link_ripple; do \
+	    points="$(CUBE_SLEWS)"; extra="--at bits=24 --at ripple_mv=0"; \
+	    [ $$bench = link ] || { points="$(CUBE_JITTER)"; extra=""; }; \
+	    for point in $$points; do \
+	        IFS=: read corner temp vdd scale nominal <<< "$$point"; \
+	        name=$${bench}_$${corner}_$${temp}_$${vdd}_$${scale}_$${nominal}; \
+	        signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 $$extra \
+	            --at temp=$$temp --at vdd=$$vdd --at vddio_scale=$$scale --at vddio_nom=$$nominal \
+	            -j 1 --out build/cube/$$name > build/cube/$$name.log 2>&1 \
+	            || echo "$$name: signoff sim failed" & \
+	    done; \
+	done; \
 	wait
-	grep -h "^row cube_jitter" build/cube_jitter/*.log
+	grep -h "^link\(_ripple\)\? " build/cube/*.log
 
 clean:
 	rm -rf build

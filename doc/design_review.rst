@@ -249,7 +249,7 @@ The buffer as it passed every locked row was reviewed by reading its netlists, b
      - The restart runs on a bench of its own in four runs, the two 1.8 V ones with VDDIO moved while disabled, so that the moved case needs no run of its own, and its first enable ends once the codes have settled; device bypass; the idle bench a fifth shorter; the detector bench refines its step only around the decisions.
      - Missed: the CI run of 58c4460 took 326.5 CPU minutes and 46 minutes on this machine (``doc/design_notes.md``, ``signoff/pending`` row cpu_budget).
    * - R40
-     - Between the locked corners the P reading drifts with temperature: slew ratio 1.74 and 1.75, jitter to 396 ps.
+     - Between the locked corners the P reading drifts with temperature: slew ratios 1.74 and 1.75, jitter 396 ps.
      - high
-     - Leg table over all four readings.
-     - Own cube rows; 1.8 V ratio still pending.
+     - Leg table over the four readings; lvt tap select in the VDDIO level detector.
+     - Cube rows met; transistor jitter there outside CI.

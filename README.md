@@ -20,21 +20,21 @@ In the 3.3 V range each leg is driven through a level shifter and a VDDIO final 
 
 ## Results
 
-The figures below come from the `signoff run --release` inside `.ci/run` on a clean clone of commit 58c4460 (2026-12-24, 8 cores), which ended SIGNOFF PASS for both configurations with an empty pending list. The leg table added since keeps the codes that the five locked corners read. `.ci/run` on a clean clone of commit b3e1b6b, which added it, repeated every row: it ended SIGNOFF FAIL on encoder_setup_slack (-0.046 ns), with the two 1.8 V cube rows open, and every other row passed (link_ripple_jitter 147.6 ps at 1.8 V and 101.1 ps at 3.3 V, model jitter up to 163.4 ps). The flow's setup repair margin was then raised, and `signoff sim` of encoder_flow gave 0.020 ns setup and 0.131 ns hold slack; the whole `.ci/run` was not repeated after that change. The figures between the locked corners come from the b3e1b6b run. The two corner detectors and the threshold divider are simulated from their extracted layouts (C-only extraction by signoff); every other block is simulated from its schematic with estimated wire loads. The model rows come from the Python model. doc/datasheet.md lists every row with its worst figure and corner.
+The figures below come from the `signoff run` inside `.ci/run` on a clean clone of commit 12a850c (2026-12-25, 8 cores, empty HOME), which ended SIGNOFF PASS for both configurations (spec 86 of 86, goals 4 of 4, faults 3 of 3) with no row of the specification pending. That run still held the slew rows at seven points of the PVT cube, which have since moved out of CI to `make cube` for CI's time (below); no whole `.ci/run` was made after that move. The two corner detectors and the threshold divider are simulated from their extracted layouts (C-only extraction by signoff); every other block is simulated from its schematic with estimated wire loads. The model rows come from the Python model. doc/datasheet.md lists every row with its worst figure and corner.
 
 The link bench sends the first 64 bits of PRBS7 at 200 Mb/s through the package into 5 pF, starting 16 CLK cycles after RESET. Codes are the final PSTAT, NSTAT, VSTAT and DSTAT group bits; rise against fall is the difference of the mean DOUT-to-load delays of rising and falling edges at VDDIO/2.
 
 | Corner | VDDIO range | Bit errors | Eye height (% of VDDIO) | Slew, slowest to fastest edge (V/ns) | Rise against fall delay (ps) | PSTAT, NSTAT, VSTAT, DSTAT |
 |---|---|---|---|---|---|---|
-| tt | 1.8 V | 0 | 99.97 | 1.12 to 1.15 | 10 | 011, 011, 011, 011 |
-| tt | 3.3 V | 0 | 98.63 | 1.14 to 1.15 | 4 | 011, 011, 011, 011 |
-| ss_hot_low | 1.8 V | 0 | 99.98 | 1.09 to 1.11 | 9 | 111, 111, 111, 111 |
-| ss_hot_low | 3.3 V | 0 | 99.06 | 1.13 to 1.14 | 16 | 111, 111, 111, 111 |
-| ff_cold_high | 1.8 V | 0 | 99.95 | 1.12 to 1.16 | 29 | 001, 001, 001, 001 |
-| ff_cold_high | 3.3 V | 0 | 97.68 | 1.13 to 1.13 | 25 | 001, 001, 001, 001 |
-| sf | 1.8 V | 0 | 99.97 | 1.14 to 1.18 | 5 | 111, 001, 011, 011 |
-| sf | 3.3 V | 0 | 98.65 | 1.13 to 1.15 | 29 | 111, 001, 011, 011 |
-| fs | 1.8 V | 0 | 99.96 | 1.11 to 1.15 | 13 | 001, 111, 011, 011 |
+| tt | 1.8 V | 0 | 99.97 | 1.12 to 1.15 | 7 | 011, 011, 011, 011 |
+| tt | 3.3 V | 0 | 98.64 | 1.14 to 1.15 | 3 | 011, 011, 011, 011 |
+| ss_hot_low | 1.8 V | 0 | 99.98 | 1.09 to 1.11 | 8 | 111, 111, 111, 111 |
+| ss_hot_low | 3.3 V | 0 | 99.05 | 1.13 to 1.14 | 14 | 111, 111, 111, 111 |
+| ff_cold_high | 1.8 V | 0 | 99.96 | 1.12 to 1.16 | 27 | 001, 001, 001, 001 |
+| ff_cold_high | 3.3 V | 0 | 97.68 | 1.13 to 1.13 | 24 | 001, 001, 001, 001 |
+| sf | 1.8 V | 0 | 99.97 | 1.14 to 1.18 | 4 | 111, 001, 011, 011 |
+| sf | 3.3 V | 0 | 98.65 | 1.13 to 1.15 | 30 | 111, 001, 011, 011 |
+| fs | 1.8 V | 0 | 99.96 | 1.11 to 1.15 | 14 | 001, 111, 011, 011 |
 | fs | 3.3 V | 0 | 98.60 | 1.15 to 1.15 | 38 | 001, 111, 011, 011 |
 
 | Specification row | Limit | Result | Where | Status |
@@ -42,35 +42,35 @@ The link bench sends the first 64 bits of PRBS7 at 200 Mb/s through the package 
 | Slew, 1.8 V range | 0.8 to 1.6 V/ns | 1.09 to 1.18 V/ns | five corners | met |
 | Slew, 3.3 V range | 0.8 to 1.6 V/ns | 1.13 to 1.15 V/ns | five corners | met |
 | Slew ratio across corners | at most 1.6 (stretch 1.4) | 1.08 (1.8 V), 1.03 (3.3 V) | five locked corners | met, stretch met |
-| Slew ratio with points between the locked corners | at most 1.6 | 1.87 (1.8 V), 1.55 (3.3 V) | seven points of the PVT cube (below) and the locked corners, CI run of b3e1b6b | failing (1.8 V), met (3.3 V) |
-| Jitter between the locked corners | at most 250 ps | 155 ps (1.8 V), 82 ps (3.3 V), link_ripple | three points of the PVT cube (below), CI run of b3e1b6b | met |
+| Slew ratio with points between the locked corners | at most 1.6 | 1.545 (1.8 V), 1.547 (3.3 V) | seven points of the PVT cube (below) and the locked corners; the cube runs are now `make cube` | met |
+| Jitter between the locked corners | at most 250 ps | model 140, 120 and 78 ps; transistors 155, 133 and 84 ps (`signoff sim`, outside CI) | three points of the PVT cube (below) | met |
 | Eye height | at least 70% of VDDIO | 97.7 to 99.98 % | ten runs | met |
 | Detector codes, fast and slow | 0 and 2 | 0 at ff_cold_high, 2 at ss_hot_low | both ranges | met |
 | Distinct P and N codes | at least 1 | 1 | sf, fs | met, in both configurations |
 | Typical codes in 30 mismatch samples | 3 | 3 in all 60 runs | tt, both ranges | met |
-| Ground bounce, four buffers | at most 150 mV | 83.4 mV (1.8 V), 95.4 mV (3.3 V) | ff_cold_high | met |
-| Detector and bias current | at most 200 uA | 175.0 uA (1.8 V), 180.9 uA (3.3 V) | tt | met |
-| Disabled leakage (stretch) | at most 1 uA | 8.42 and 8.74 uA | ff, 85 C | missed (stretch) |
-| Model jitter | at most 250 ps | 77.8 to 163.3 ps | five locked corners, both ranges | met |
+| Ground bounce, four buffers | at most 150 mV | 83.9 mV (1.8 V), 94.8 mV (3.3 V) | ff_cold_high | met |
+| Detector and bias current | at most 200 uA | 175.5 uA (1.8 V), 181.4 uA (3.3 V) | tt | met |
+| Disabled leakage (stretch) | at most 1 uA | 8.43 and 8.74 uA | ff, 85 C | missed (stretch) |
+| Model jitter | at most 250 ps | 77.6 to 163.4 ps | five locked corners, both ranges | met |
 | Model slew against the transistors | at most 10% | 0.16% (1.8 V), 0.73% (3.3 V) | tt | met |
 | Encoder testbench and reset test | 0 failures, 0 unknowns | 0, 0 | RTL and gates | met |
-| Encoder flow: setup slack, hold slack, route violations | 0, 0, 0 | 0.020 ns, 0.131 ns, 0 | slow and fast Liberty, 5% derate, `signoff sim` after b3e1b6b | met |
+| Encoder flow: setup slack, hold slack, route violations | 0, 0, 0 | 0.020 ns, 0.131 ns, 0 | slow and fast Liberty, 5% derate | met |
 
 Rows of our own, from the design reviews:
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| link_ripple_jitter, 127-bit PRBS7, 100 mV p-p at 10 MHz on VDDIO | at most 250 ps | 140.8 ps (1.8 V), 104.9 ps (3.3 V) | ss_hot_low | met |
-| rise_fall_skew | at most 50 ps | 4 to 38 ps | five corners, both ranges | met |
+| link_ripple_jitter, 127-bit PRBS7, 100 mV p-p at 10 MHz on VDDIO | at most 250 ps | 143.3 ps (1.8 V), 100.5 ps (3.3 V) | ss_hot_low | met |
+| rise_fall_skew | at most 50 ps | 3 to 38 ps | five corners, both ranges | met |
 | ripple_code_changes | 0 | 0 at vddio_scale 0.95 and 1.05 | tt, 1.8 V | met |
-| oe_step_bounce | at most 150 mV | 73.4 mV | ff_cold_high, 3.3 V | met |
-| oe_restart: bit errors, slews, legs on, leg enables while off | 0, 0.8 to 1.6 V/ns, at most 9 cycles, 0 | 0, 1.127 to 1.141 V/ns, 8.77 to 8.80 cycles, 0 | ss_hot_low, ff_cold_high, 3.3 V | met |
+| oe_step_bounce | at most 150 mV | 94.3 mV (73.4 mV on 58c4460) | ff_cold_high, 3.3 V | met |
+| oe_restart: bit errors, slews, legs on, leg enables while off | 0, 0.8 to 1.6 V/ns, at most 9 cycles, 0 | 0, 1.127 to 1.141 V/ns, 8.78 to 8.81 cycles, 0 | ss_hot_low, ff_cold_high, 3.3 V | met |
 | oe_restart_down: VDDIO 1.98 to 1.62 V while disabled | V high before, low after, 0 bit errors, slews | V 0 then 2, 0, 1.092 to 1.112 V/ns | ss_hot_low, 1.8 V | met |
 | oe_restart_up: VDDIO 1.62 to 1.98 V while disabled | V low before, high after, 0 bit errors, slews | V 2 then 0, 0, 1.123 to 1.161 V/ns | ff_cold_high, 1.8 V | met |
-| power_up PAD, VDDIO, VDD-rail and VREF currents, VDD at 0 V | at most 1 uA each | 0.30, 0.94, 0.32 and 0.065 uA at most | five corners, both ranges | met |
+| power_up PAD, VDDIO, VDD-rail and VREF currents, VDD at 0 V | at most 1 uA each | 0.31, 0.96, 0.33 and 0.070 uA at most | five corners, both ranges | met |
 | vddio_ramp: RANGE_1V8 qualifies, falls by 2.7 V, parked leg current | 1, at most 2.7 V, at most 50 uA | 1, 2.60 V, 21.6 uA | ss_hot_low | met |
 | range_tap_max | at most 1.8 V | 1.70 V | ff_cold_high, 3.3 V | met |
-| crossed supplies, VDD 1.62 against VDDIO 1.98 and the reverse | codes, 0 bit errors, slews | every code as specified, 0 bit errors, slews 1.19 to 1.22 and 1.10 to 1.13 V/ns | ss_hot_low, ff_cold_high, 1.8 V | met |
+| crossed supplies, VDD 1.62 against VDDIO 1.98 and the reverse | codes, 0 bit errors, slews | every code as specified, 0 bit errors, slews 1.19 to 1.22 and 1.10 to 1.25 V/ns | ss_hot_low, ff_cold_high, 1.8 V | met |
 | code_slow_core_high, code_fast_core_low, code_d_*, code_typical_duty | codes | all as specified | | met |
 | code_typical_vddio_path | 3 | 3 in all 120 runs | tt, 30 samples | met |
 | model_jitter_slow_3v3 (the level shifter fault's row) | at most 250 ps | 100.7 ps | ss_hot_low, 3.3 V | met |
@@ -79,8 +79,8 @@ The model against the transistors at ss_hot_low, 127-bit PRBS7 with 100 mV p-p a
 
 | ss_hot_low | Model (model bench) | Transistors (link_ripple bench) | Difference |
 |---|---|---|---|
-| 1.8 V range | 145.2 ps | 140.8 ps | +3.1% |
-| 3.3 V range | 100.7 ps | 104.9 ps | -4.0% |
+| 1.8 V range | 145.2 ps | 143.3 ps | +1.3% |
+| 3.3 V range | 100.7 ps | 100.5 ps | +0.2% |
 
 The drawn-block configuration (signoff/corner_detectors.toml, kind analog) passes DRC, LVS and extraction of the threshold divider and both corner detectors, and its row code_distinct reads P and N distinct at sf and fs on the drawn blocks' own deck (benches/corner_detectors.sp).
 
@@ -88,23 +88,23 @@ The drawn-block configuration (signoff/corner_detectors.toml, kind analog) passe
 
 All four planted faults are caught in the same run: the shifted via (LVS), the exchanged comparator taps (code_typical_duty), the level shifter shrunk to the kit's minimum PMOS width (model_jitter_slow_3v3) and the swapped VSTAT and DSTAT groups in the encoder (encoder_bench).
 
-The run took 326.5 CPU minutes (user and system time of the whole `.ci/run`) and 46 minutes on 8 cores, against 200 CPU minutes and 30 minutes. The run of b3e1b6b took 882.8 CPU minutes and 116 minutes. This miss stands in signoff/pending (cpu_budget), and doc/design_notes.md gives the CPU of each bench and what it is spent on.
+The run took 876 CPU minutes (user and system time of the whole `.ci/run`) and 120.4 minutes on 8 cores, against 200 CPU minutes and 30 minutes, and beyond CI's own limit of 120 minutes; replayed without the seven cube slew runs, its runs fit in about 99 minutes of ngspice on 8 cores, plus about 7 for the rest. This miss stands in signoff/pending (cpu_budget), and doc/design_notes.md gives the CPU of each bench and what it is spent on.
 
 `make crossings` was run outside CI on the same design (doc/design_notes.md, Crossings). Every crossing read every bit, and one misses a row that holds at the locked corners: at ss, -40 C and low supplies the fall leads the rise by 68 ps in the 1.8 V range.
 
-Between the locked corners, where temperature and the two supplies sit at different ends from the process, the sensors mis-track: the P reading errs slow when cold and fast when hot, and some readings sit inside their comparator's hysteresis. The leg table (rtl/leg_table.svh, made by `make leg-table`) maps the four readings at once, so that such a part still gets legs that fit. CI holds seven points of the PVT cube with the link bench (slews in both ranges, with a ratio goal per range over every slew row) and three with link_ripple and the model (jitter). The slew figures below come from the link runs of `.ci/run` on a clean clone of commit b3e1b6b (schematic, detectors and divider extracted):
+Between the locked corners, where temperature and the two supplies sit at different ends from the process, the sensors mis-track: the P reading errs slow when cold and fast when hot, and some readings sit close to their comparator's hysteresis. The leg table (rtl/leg_table.svh, made by `make leg-table`) maps the four readings at once, so that such a part still gets legs that fit. CI holds the model's jitter at three points of the PVT cube. The transistor runs at the cube, link slews at seven points on the first 24 bits of the pattern and link_ripple jitter at the three, are `make cube` (crossings/crossings.toml), outside CI, which could not carry them within its 120 minutes. The slew figures below come from the link runs of `.ci/run` on a clean clone of commit 12a850c, which still held them (schematic, detectors and divider extracted):
 
-| Point | Range | Codes P, N, V, D | Slowest and fastest edge | Rise against fall | Jitter |
-|---|---|---|---|---|---|
-| tt, -40 C, VDD 1.62 V, VDDIO 1.98 V | 1.8 V | 0, 0, 0, 2 | 0.979 to 1.052 V/ns | 13 ps | 29 ps |
-| tt, 85 C, VDD 1.98 V, VDDIO 1.62 V | 1.8 V | 1, 1, 2, 0 | 0.890 to 1.138 V/ns | 154 ps | 165 ps |
-| ss, -40 C, VDD 1.62 V, VDDIO 1.98 V | 1.8 V | 2, 2, 0, 2 | 1.355 to 1.662 V/ns (failing) | 126 ps | 242 ps |
-| tt, -40 C, VDD 1.62 V, VDDIO 2.97 V | 3.3 V | 1, 1, 2, 2 | 1.386 to 1.504 V/ns | 44 ps | 57 ps |
-| ff, 85 C, VDD 1.62 V, VDDIO 3.63 V | 3.3 V | 0, 1, 1, 2 | 1.238 to 1.274 V/ns | 4 ps | 38 ps |
-| ff, -40 C, VDD 1.62 V, VDDIO 2.97 V | 3.3 V | 0, 0, 2, 2 | 1.383 to 1.556 V/ns | 6 ps | 23 ps |
-| ss, 85 C, VDD 1.98 V, VDDIO 2.97 V | 3.3 V | 1, 1, 2, 0 | 1.005 to 1.099 V/ns | 75 ps | 104 ps |
+| Point | Range | Codes P, N, V, D | Slowest and fastest edge | Rise against fall |
+|---|---|---|---|---|
+| tt, -40 C, VDD 1.62 V, VDDIO 1.98 V | 1.8 V | 0, 0, 0, 2 | 0.979 to 1.051 V/ns | 11 ps |
+| tt, 85 C, VDD 1.98 V, VDDIO 1.62 V | 1.8 V | 1, 1, 2, 0 | 0.890 to 1.138 V/ns | 152 ps |
+| ss, -40 C, VDD 1.62 V, VDDIO 1.98 V | 1.8 V | 2, 2, 0, 2 | 1.355 to 1.375 V/ns | 110 ps |
+| tt, -40 C, VDD 1.62 V, VDDIO 2.97 V | 3.3 V | 1, 1, 2, 2 | 1.386 to 1.501 V/ns | 44 ps |
+| ff, 85 C, VDD 1.62 V, VDDIO 3.63 V | 3.3 V | 0, 1, 1, 2 | 1.239 to 1.274 V/ns | 4 ps |
+| ff, -40 C, VDD 1.62 V, VDDIO 2.97 V | 3.3 V | 0, 0, 2, 2 | 1.384 to 1.555 V/ns | 7 ps |
+| ss, 85 C, VDD 1.98 V, VDDIO 2.97 V | 3.3 V | 1, 1, 2, 0 | 1.005 to 1.099 V/ns | 69 ps |
 
-These are 64 bits without ripple. The 3.3 V range holds a ratio of 1.55 over these points and the locked corners. The 1.8 V range fails: at ss, -40 C with VDD 1.62 V and VDDIO 1.98 V the VDDIO reading is still typical when data starts and the first edges reach 1.662 V/ns, so the ratio is 1.87 (at most 1.6, failing, in signoff/pending). With 100 mV p-p at 10 MHz on VDDIO (link_ripple, 127 bits, same run) the jitter is 155 ps at tt, -40 C, VDD 1.62 V, VDDIO 1.98 V, 121 ps at ss, 85 C, VDD and VDDIO 1.98 V and 82 ps at ff, 85 C, VDD 1.98 V, VDDIO 3.63 V, and the model gives 140, 120 and 78 ps there (at most 250 ps, met). Before the leg table `signoff sim` gave 331 and 297 ps at the first two and 396 ps at ff, 85 C with VDD 1.62 V.
+These are four rising and four falling edges without ripple. Over these points and the locked corners the slew ratio is 1.55 in each range (at most 1.6, met). The 1.8 V point at ss, -40 C was the one that failed: there the VDDIO level detector's tap select could not pass the top of the range at low core VDD, the reading stayed typical until data had started, and the first edges reached 1.662 V/ns (doc/design_notes.md, Between the locked corners). With 100 mV p-p at 10 MHz on VDDIO the model gives 140, 120 and 78 ps of jitter at tt, -40 C, VDD 1.62 V, VDDIO 1.98 V; at ss, 85 C, VDD and VDDIO 1.98 V; and at ff, 85 C, VDD 1.98 V, VDDIO 3.63 V (CI, at most 250 ps, met). The transistors at the same points (link_ripple, 127 bits, about 28 CPU minutes a run; `signoff sim` on the tree of 12a850c) give 155, 133 and 84 ps (met).
 
 ## Model
 
@@ -189,6 +189,6 @@ The tests that CI runs (build from source, pytest, then `signoff run` on each co
 
     make test
 
-`.ci/run` installs make and Debian's venv module where they are missing, checks that the tools are there, and calls `make test`. The sizing sweeps run with `make sizing` and write their tables under build/sizing/. `make layout` draws the corner detectors into build/gds/ (also part of `make build`), `make crossings` runs the crossing corners outside CI (see doc/design_notes.md), and `make leg-table` remakes rtl/leg_table.svh from runs of the output stage and the detector bench over the PVT cube (about 3.5 CPU hours, outside CI).
+`.ci/run` installs make and Debian's venv module where they are missing, checks that the tools are there, and calls `make test`. The sizing sweeps run with `make sizing` and write their tables under build/sizing/. `make layout` draws the corner detectors into build/gds/ (also part of `make build`), `make crossings` runs the crossing corners outside CI (see doc/design_notes.md), `make cube` runs the link slews at seven PVT-cube points and link_ripple at three (the rows of crossings/crossings.toml, about 15 and 28 CPU minutes a run, outside CI), and `make leg-table` remakes rtl/leg_table.svh from runs of the output stage and the detector bench over the PVT cube (about 3.5 CPU hours, outside CI).
 
 The datasheet plots (doc/*.png except the layout pictures) are written from a finished `signoff run` by `python3 doc/plots.py build/signoff/culvert_outbuf doc`; the committed ones come from the CI run named under Results. The layout pictures come from `$PYTHON_EXE layout/plot.py build/gds doc/corner_detectors.png` and `$PYTHON_EXE layout/plot.py build/gds doc/threshold_divider.png threshold_divider`.

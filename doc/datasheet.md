@@ -66,26 +66,26 @@ Send data from 10 CLK cycles after OE rises. A code kept at one end of its range
 
 ## Performance
 
-Every figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit 58c4460, which ended SIGNOFF PASS under `--release`. The transistor rows were simulated on the schematic with the two corner detectors and the threshold divider from their extracted layouts (C-only extraction by signoff); signoff labels them "on the schematic" because the other blocks are schematics with estimated wire loads. The model rows come from the Python model (model/), whose tables are simulated on the same netlists. Worst is the figure nearest its limit over every corner and range that the row names, and Where says at which.
+Every figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit 12a850c (2026-12-25, 8 cores, empty HOME), which ended SIGNOFF PASS for both configurations (spec 86 of 86, goals 4 of 4, faults 3 of 3) with no row pending. The transistor rows were simulated on the schematic with the two corner detectors and the threshold divider from their extracted layouts (C-only extraction by signoff); signoff labels them "on the schematic" because the other blocks are schematics with estimated wire loads. The model rows come from the Python model (model/), whose tables are simulated on the same netlists. Worst is the figure nearest its limit over every corner and range that the row names, and Where says at which.
 
 | Parameter | Limit | Worst | Unit | Where | Range of figures | Source |
 |---|---|---|---|---|---|---|
 | Bit errors over the 64-bit pattern at typical | at most 0 | 0 | bits | tt vddio_nom=1.8 | 0 to 0 | transistors, detectors and divider extracted |
 | Bit errors over the 64-bit pattern | at most 0 | 0 | bits | tt vddio_nom=1.8 | 0 to 0 | transistors, detectors and divider extracted |
-| Eye height at the load | at least 70 | 97.675 | % of VDDIO | ff_cold_high vddio_nom=3.3 | 97.675 to 99.979 | transistors, detectors and divider extracted |
-| Slowest edge, 1.8 V range | at least 0.8 | 1.0913 | V/ns | ss_hot_low vddio_nom=1.8 | 1.0913 to 1.1391 | transistors, detectors and divider extracted |
-| Fastest edge, 1.8 V range | at most 1.6 | 1.1757 | V/ns | sf vddio_nom=1.8 | 1.1126 to 1.1757 | transistors, detectors and divider extracted |
-| Slowest edge, 3.3 V range | at least 0.8 | 1.1261 | V/ns | ff_cold_high vddio_nom=3.3 | 1.1261 to 1.1453 | transistors, detectors and divider extracted |
-| Fastest edge, 3.3 V range | at most 1.6 | 1.1546 | V/ns | fs vddio_nom=3.3 | 1.134 to 1.1546 | transistors, detectors and divider extracted |
+| Eye height at the load | at least 70 | 97.676 | % of VDDIO | ff_cold_high vddio_nom=3.3 | 97.676 to 99.98 | transistors, detectors and divider extracted |
+| Slowest edge, 1.8 V range | at least 0.8 | 1.0906 | V/ns | ss_hot_low vddio_nom=1.8 | 1.0906 to 1.1393 | transistors, detectors and divider extracted |
+| Fastest edge, 1.8 V range | at most 1.6 | 1.1758 | V/ns | sf vddio_nom=1.8 | 1.1125 to 1.1758 | transistors, detectors and divider extracted |
+| Slowest edge, 3.3 V range | at least 0.8 | 1.1267 | V/ns | ff_cold_high vddio_nom=3.3 | 1.1267 to 1.1452 | transistors, detectors and divider extracted |
+| Fastest edge, 3.3 V range | at most 1.6 | 1.1548 | V/ns | fs vddio_nom=3.3 | 1.1341 to 1.1548 | transistors, detectors and divider extracted |
 | Every code reads fast or high | at most 0 | 0 | code | ff_cold_high vddio_nom=1.8 | 0 to 0 | transistors, detectors and divider extracted |
 | Every code reads slow or low | at least 2 | 2 | code | ss_hot_low vddio_nom=1.8 | 2 to 2 | transistors, detectors and divider extracted |
 | P, N and V codes all read typical in every mismatch sample | at least 3 | 3 | codes | tt vddio_nom=1.8 sample 1 | 3 to 3 | transistors, detectors and divider extracted |
 | P and N codes differ at the skewed corners | at least 1 | 1 | code | sf vddio_nom=1.8 | 1 to 1 | transistors, detectors and divider extracted |
-| Peak VSSIO bounce, four buffers switching together | at most 150 | 95.392 | mV | ff_cold_high vddio_nom=3.3 | 83.413 to 95.392 | transistors, detectors and divider extracted |
-| Detector and bias current, output idle | at most 200 | 180.89 | uA | tt vddio_nom=3.3 | 174.96 to 180.89 | transistors, detectors and divider extracted |
-| Supply leakage with the output disabled, ff at 85 C (missed, stretch) | at most 1 | 8.7364 | uA | ff_cold_high temp=85 vddio_nom=3.3 | 8.4195 to 8.7364 | transistors, detectors and divider extracted |
-| Peak-to-peak jitter, 127-bit PRBS, 100 mV p-p at 10 MHz on VDDIO (model) | at most 250 | 163.34 | ps | ff_cold_high vddio_nom=1.8 | 77.786 to 163.34 | model |
-| Model slew rate against the transistors | at most 10 | 0.72753 | % | tt vddio_nom=3.3 | 0.16371 to 0.72753 | model |
+| Peak VSSIO bounce, four buffers switching together | at most 150 | 94.827 | mV | ff_cold_high vddio_nom=3.3 | 83.879 to 94.827 | transistors, detectors and divider extracted |
+| Detector and bias current, output idle | at most 200 | 181.39 | uA | tt vddio_nom=3.3 | 175.47 to 181.39 | transistors, detectors and divider extracted |
+| Supply leakage with the output disabled, ff at 85 C (stretch, missed) | at most 1 | 8.7407 | uA | ff_cold_high temp=85 vddio_nom=3.3 | 8.4272 to 8.7407 | transistors, detectors and divider extracted |
+| Peak-to-peak jitter, 127-bit PRBS, 100 mV p-p at 10 MHz on VDDIO (model) | at most 250 | 163.4 | ps | ff_cold_high vddio_nom=1.8 | 77.556 to 163.4 | model |
+| Model slew rate against the transistors | at most 10 | 0.72829 | % | tt vddio_nom=3.3 | 0.16371 to 0.72829 | model |
 | Self-checking encoder testbench | at most 0 | 0 | checks | tt | 0 to 0 | Icarus, RTL and mapped gates |
 | Unknown outputs after reset | at most 0 | 0 | outputs | tt | 0 to 0 | Icarus, RTL and mapped gates |
 | Worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 0.0196 | ns | tt | 0.0196 to 0.0196 | stock flow, slow and fast Liberty |
@@ -94,15 +94,15 @@ Every figure below comes from the `signoff run` inside `.ci/run` on a clean clon
 | Slow reading at ss, hot, low VDDIO with core VDD high | at least 2 | 2 | code | ss_hot_low vdd=1.98 vddio_nom=1.8 | 2 to 2 | transistors, detectors and divider extracted |
 | Fast reading at ff, cold, high VDDIO with core VDD low | at most 0 | 0 | code | ff_cold_high vdd=1.62 vddio_nom=1.8 | 0 to 0 | transistors, detectors and divider extracted |
 | Typical reading at 40% and 60% CLK duty | at least 3 | 3 | codes | tt clk_duty=0.4 vddio_nom=1.8 | 3 to 3 | transistors, detectors and divider extracted |
-| PAD current with VDDIO up and VDD held at 0 V for 1 us | at most 1 | 0.30298 | uA | sf vddio_nom=3.3 | 0.12027 to 0.30298 | transistors, detectors and divider extracted |
-| VDDIO current with VDD held at 0 V | at most 1 | 0.93937 | uA | sf vddio_nom=3.3 | 0.20583 to 0.93937 | transistors, detectors and divider extracted |
-| Current into the dead VDD rail with VDDIO up | at most 1 | 0.32319 | uA | sf vddio_nom=3.3 | 0.21481 to 0.32319 | transistors, detectors and divider extracted |
-| VREF current with VDD held at 0 V | at most 1 | 0.064535 | uA | fs vddio_nom=3.3 | 0.039675 to 0.064535 | transistors, detectors and divider extracted |
+| PAD current with VDDIO up and VDD held at 0 V for 1 us | at most 1 | 0.31234 | uA | sf vddio_nom=3.3 | 0.11709 to 0.31234 | transistors, detectors and divider extracted |
+| VDDIO current with VDD held at 0 V | at most 1 | 0.96424 | uA | sf vddio_nom=3.3 | 0.22004 to 0.96424 | transistors, detectors and divider extracted |
+| Current into the dead VDD rail with VDDIO up | at most 1 | 0.33308 | uA | sf vddio_nom=3.3 | 0.23226 to 0.33308 | transistors, detectors and divider extracted |
+| VREF current with VDD held at 0 V | at most 1 | 0.069946 | uA | fs vddio_nom=1.8 | 0.041449 to 0.069946 | transistors, detectors and divider extracted |
 | RANGE_1V8 qualifies while VDDIO dwells at 1.8 V | at least 1 | 1 | flag | ss_hot_low | 1 to 1 | transistors, detectors and divider extracted |
-| VDDIO at which RANGE_1V8 falls, rising at 2 V/us | at most 2.7 | 2.5974 | V | ss_hot_low | 2.5974 to 2.5974 | transistors, detectors and divider extracted |
-| VDDIO current at 3.63 V after the ramp, PAD parked high | at most 50 | 21.583 | uA | ss_hot_low | 21.583 to 21.583 | transistors, detectors and divider extracted |
-| Peak-to-peak TIE at VDDIO/2, 127-bit PRBS7, 100 mV p-p at 10 MHz on VDDIO (transistors) | at most 250 | 140.81 | ps | ss_hot_low vddio_nom=1.8 | 104.89 to 140.81 | transistors, detectors and divider extracted |
-| Rise against fall delay, DOUT to the load's VDDIO/2 crossing | at most 50 | 37.9 | ps | fs vddio_nom=3.3 | 4.4053 to 37.9 | transistors, detectors and divider extracted |
+| VDDIO at which RANGE_1V8 falls, rising at 2 V/us | at most 2.7 | 2.5972 | V | ss_hot_low | 2.5972 to 2.5972 | transistors, detectors and divider extracted |
+| VDDIO current at 3.63 V after the ramp, PAD parked high | at most 50 | 21.566 | uA | ss_hot_low | 21.566 to 21.566 | transistors, detectors and divider extracted |
+| Peak-to-peak TIE at VDDIO/2, 127-bit PRBS7, 100 mV p-p at 10 MHz on VDDIO (transistors) | at most 250 | 143.3 | ps | ss_hot_low vddio_nom=1.8 | 100.46 to 143.3 | transistors, detectors and divider extracted |
+| Rise against fall delay, DOUT to the load's VDDIO/2 crossing | at most 50 | 38.097 | ps | fs vddio_nom=3.3 | 2.7519 to 38.097 | transistors, detectors and divider extracted |
 | Code changes during data with 100 mV p-p of ripple at 0.95 and 1.05 of nominal VDDIO | at most 0 | 0 | changes | tt ripple_mv=100 vddio_nom=1.8 vddio_scale=0.95 | 0 to 0 | transistors, detectors and divider extracted |
 | P reads slow with VDD 1.62 V against VDDIO 1.98 V | at least 2 | 2 | code | ss_hot_low vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 2 to 2 | transistors, detectors and divider extracted |
 | N reads slow with VDD 1.62 V against VDDIO 1.98 V | at least 2 | 2 | code | ss_hot_low vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 2 to 2 | transistors, detectors and divider extracted |
@@ -113,59 +113,56 @@ Every figure below comes from the `signoff run` inside `.ci/run` on a clean clon
 | V reads low with VDD 1.98 V against VDDIO 1.62 V | at least 2 | 2 | code | ff_cold_high vdd=1.98 vddio_nom=1.8 vddio_scale=0.9 | 2 to 2 | transistors, detectors and divider extracted |
 | D reads high with VDD 1.98 V against VDDIO 1.62 V | at most 0 | 0 | code | ff_cold_high vdd=1.98 vddio_nom=1.8 vddio_scale=0.9 | 0 to 0 | transistors, detectors and divider extracted |
 | Bit errors with VDD 1.62 V against VDDIO 1.98 V | at most 0 | 0 | bits | ss_hot_low vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 0 to 0 | transistors, detectors and divider extracted |
-| Slowest edge with VDD 1.62 V against VDDIO 1.98 V | at least 0.8 | 1.1937 | V/ns | ss_hot_low vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 1.1937 to 1.1937 | transistors, detectors and divider extracted |
-| Fastest edge with VDD 1.62 V against VDDIO 1.98 V | at most 1.6 | 1.2237 | V/ns | ss_hot_low vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 1.2237 to 1.2237 | transistors, detectors and divider extracted |
+| Slowest edge with VDD 1.62 V against VDDIO 1.98 V | at least 0.8 | 1.1939 | V/ns | ss_hot_low vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 1.1939 to 1.1939 | transistors, detectors and divider extracted |
+| Fastest edge with VDD 1.62 V against VDDIO 1.98 V | at most 1.6 | 1.2232 | V/ns | ss_hot_low vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 1.2232 to 1.2232 | transistors, detectors and divider extracted |
 | Bit errors with VDD 1.98 V against VDDIO 1.62 V | at most 0 | 0 | bits | ff_cold_high vdd=1.98 vddio_nom=1.8 vddio_scale=0.9 | 0 to 0 | transistors, detectors and divider extracted |
-| Slowest edge with VDD 1.98 V against VDDIO 1.62 V | at least 0.8 | 1.0963 | V/ns | ff_cold_high vdd=1.98 vddio_nom=1.8 vddio_scale=0.9 | 1.0963 to 1.0963 | transistors, detectors and divider extracted |
-| Fastest edge with VDD 1.98 V against VDDIO 1.62 V | at most 1.6 | 1.1333 | V/ns | ff_cold_high vdd=1.98 vddio_nom=1.8 vddio_scale=0.9 | 1.1333 to 1.1333 | transistors, detectors and divider extracted |
+| Slowest edge with VDD 1.98 V against VDDIO 1.62 V | at least 0.8 | 1.0954 | V/ns | ff_cold_high vdd=1.98 vddio_nom=1.8 vddio_scale=0.9 | 1.0954 to 1.0954 | transistors, detectors and divider extracted |
+| Fastest edge with VDD 1.98 V against VDDIO 1.62 V | at most 1.6 | 1.2457 | V/ns | ff_cold_high vdd=1.98 vddio_nom=1.8 vddio_scale=0.9 | 1.2457 to 1.2457 | transistors, detectors and divider extracted |
+| Slowest edge, typical part at -40 C with VDD low and VDDIO high, the fastest point of the 1.8 V range before the leg table | at least 0.8 | 0.97862 | V/ns | tt bits=24 temp=-40 vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 0.97862 to 0.97862 | transistors, detectors and divider extracted |
+| Fastest edge, typical part at -40 C with VDD low and VDDIO high, the fastest point of the 1.8 V range before the leg table | at most 1.6 | 1.0511 | V/ns | tt bits=24 temp=-40 vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 1.0511 to 1.0511 | transistors, detectors and divider extracted |
+| Slowest edge, typical part at 85 C with VDD high and VDDIO low, the slowest point of the 1.8 V range | at least 0.8 | 0.88985 | V/ns | tt bits=24 temp=85 vdd=1.98 vddio_nom=1.8 vddio_scale=0.9 | 0.88985 to 0.88985 | transistors, detectors and divider extracted |
+| Fastest edge, typical part at 85 C with VDD high and VDDIO low, the slowest point of the 1.8 V range | at most 1.6 | 1.1375 | V/ns | tt bits=24 temp=85 vdd=1.98 vddio_nom=1.8 vddio_scale=0.9 | 1.1375 to 1.1375 | transistors, detectors and divider extracted |
+| Slowest edge, slow part at -40 C with VDD low and VDDIO high, the fastest point of the leg table in the 1.8 V range | at least 0.8 | 1.3553 | V/ns | ss_hot_low bits=24 temp=-40 vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 1.3553 to 1.3553 | transistors, detectors and divider extracted |
+| Fastest edge, slow part at -40 C with VDD low and VDDIO high, the fastest point of the leg table in the 1.8 V range | at most 1.6 | 1.3747 | V/ns | ss_hot_low bits=24 temp=-40 vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 1.3747 to 1.3747 | transistors, detectors and divider extracted |
+| Slowest edge, typical part at -40 C with VDD and VDDIO low, the fastest point of the 3.3 V range before the leg table | at least 0.8 | 1.386 | V/ns | tt bits=24 temp=-40 vdd=1.62 vddio_nom=3.3 vddio_scale=0.9 | 1.386 to 1.386 | transistors, detectors and divider extracted |
+| Fastest edge, typical part at -40 C with VDD and VDDIO low, the fastest point of the 3.3 V range before the leg table | at most 1.6 | 1.5013 | V/ns | tt bits=24 temp=-40 vdd=1.62 vddio_nom=3.3 vddio_scale=0.9 | 1.5013 to 1.5013 | transistors, detectors and divider extracted |
+| Slowest edge, fast part at 85 C with VDD low and VDDIO high, the slowest point of the 3.3 V range before the leg table | at least 0.8 | 1.2388 | V/ns | ff_cold_high bits=24 temp=85 vdd=1.62 vddio_nom=3.3 vddio_scale=1.1 | 1.2388 to 1.2388 | transistors, detectors and divider extracted |
+| Fastest edge, fast part at 85 C with VDD low and VDDIO high, the slowest point of the 3.3 V range before the leg table | at most 1.6 | 1.2744 | V/ns | ff_cold_high bits=24 temp=85 vdd=1.62 vddio_nom=3.3 vddio_scale=1.1 | 1.2744 to 1.2744 | transistors, detectors and divider extracted |
+| Slowest edge, fast part at -40 C with VDD and VDDIO low, the fastest point of the leg table in the 3.3 V range | at least 0.8 | 1.3839 | V/ns | ff_cold_high bits=24 temp=-40 vdd=1.62 vddio_nom=3.3 vddio_scale=0.9 | 1.3839 to 1.3839 | transistors, detectors and divider extracted |
+| Fastest edge, fast part at -40 C with VDD and VDDIO low, the fastest point of the leg table in the 3.3 V range | at most 1.6 | 1.5547 | V/ns | ff_cold_high bits=24 temp=-40 vdd=1.62 vddio_nom=3.3 vddio_scale=0.9 | 1.5547 to 1.5547 | transistors, detectors and divider extracted |
+| Slowest edge, slow part at 85 C with VDD high and VDDIO low, the slowest point of the leg table in the 3.3 V range | at least 0.8 | 1.0049 | V/ns | ss_hot_low bits=24 temp=85 vdd=1.98 vddio_nom=3.3 vddio_scale=0.9 | 1.0049 to 1.0049 | transistors, detectors and divider extracted |
+| Fastest edge, slow part at 85 C with VDD high and VDDIO low, the slowest point of the leg table in the 3.3 V range | at most 1.6 | 1.099 | V/ns | ss_hot_low bits=24 temp=85 vdd=1.98 vddio_nom=3.3 vddio_scale=0.9 | 1.099 to 1.099 | transistors, detectors and divider extracted |
+| Model jitter with 100 mV p-p at 10 MHz on VDDIO, typical part at -40 C, VDD 1.62 V, VDDIO 1.98 V | at most 250 | 139.61 | ps | tt temp=-40 vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 139.61 to 139.61 | model |
+| Model jitter with 100 mV p-p at 10 MHz on VDDIO, slow part at 85 C, VDD and VDDIO 1.98 V | at most 250 | 120.12 | ps | ss_hot_low temp=85 vdd=1.98 vddio_nom=1.8 vddio_scale=1.1 | 120.12 to 120.12 | model |
+| Model jitter with 100 mV p-p at 10 MHz on VDDIO, fast part at 85 C, VDD 1.98 V, VDDIO 3.63 V | at most 250 | 77.627 | ps | ff_cold_high temp=85 vdd=1.98 vddio_nom=3.3 vddio_scale=1.1 | 77.627 to 77.627 | model |
 | D reads low at ss, hot, low supply | at least 2 | 2 | code | ss_hot_low vddio_nom=1.8 | 2 to 2 | transistors, detectors and divider extracted |
 | D reads high at ff, cold, high supply | at most 0 | 0 | code | ff_cold_high vddio_nom=1.8 | 0 to 0 | transistors, detectors and divider extracted |
 | D reads nominal in every mismatch sample | at least 1, at most 1 | 1 | code | tt vddio_nom=1.8 sample 1 | 1 to 1 | transistors, detectors and divider extracted |
-| Peak VSSIO bounce when OE rises on four buffers with their loads parked high | at most 150 | 73.439 | mV | ff_cold_high oe_step=1 vddio_nom=3.3 | 73.439 to 73.439 | transistors, detectors and divider extracted |
+| Peak VSSIO bounce when OE rises on four buffers with their loads parked high | at most 150 | 94.278 | mV | ff_cold_high oe_step=1 vddio_nom=3.3 | 94.278 to 94.278 | transistors, detectors and divider extracted |
 | Highest voltage on the range comparator's 1.8 V input gate | at most 1.8 | 1.6997 | V | ff_cold_high vddio_nom=3.3 | 1.6997 to 1.6997 | transistors, detectors and divider extracted |
 | Bit errors over 16 bits sent from 10 CLK cycles after a re-enable | at most 0 | 0 | bits | ss_hot_low vddio_nom=3.3 | 0 to 0 | transistors, detectors and divider extracted |
-| Slowest edge after a re-enable | at least 0.8 | 1.1265 | V/ns | ff_cold_high vddio_nom=3.3 | 1.1265 to 1.1282 | transistors, detectors and divider extracted |
-| Fastest edge after a re-enable | at most 1.6 | 1.1406 | V/ns | ss_hot_low vddio_nom=3.3 | 1.1335 to 1.1406 | transistors, detectors and divider extracted |
-| CLK cycles from OE rising again until the legs come on | at most 9 | 8.8045 | cycles | ss_hot_low vddio_nom=3.3 | 8.7734 to 8.8045 | transistors, detectors and divider extracted |
+| Slowest edge after a re-enable | at least 0.8 | 1.127 | V/ns | ff_cold_high vddio_nom=3.3 | 1.127 to 1.1284 | transistors, detectors and divider extracted |
+| Fastest edge after a re-enable | at most 1.6 | 1.1406 | V/ns | ss_hot_low vddio_nom=3.3 | 1.1329 to 1.1406 | transistors, detectors and divider extracted |
+| CLK cycles from OE rising again until the legs come on | at most 9 | 8.8119 | cycles | ss_hot_low vddio_nom=3.3 | 8.7775 to 8.8119 | transistors, detectors and divider extracted |
 | Leg enables set from OE falling until the legs come on again | at most 0 | 0 | bits | ss_hot_low vddio_nom=3.3 | 0 to 0 | transistors, detectors and divider extracted |
 | V reads high in the first enable at VDDIO 1.98 V | at most 0 | 0 | code | ss_hot_low vddio_first=1.1 vddio_nom=1.8 | 0 to 0 | transistors, detectors and divider extracted |
 | V reads low after the re-enable at VDDIO 1.62 V | at least 2 | 2 | code | ss_hot_low vddio_first=1.1 vddio_nom=1.8 | 2 to 2 | transistors, detectors and divider extracted |
 | Bit errors after a re-enable with VDDIO moved from 1.98 to 1.62 V | at most 0 | 0 | bits | ss_hot_low vddio_first=1.1 vddio_nom=1.8 | 0 to 0 | transistors, detectors and divider extracted |
-| Slowest edge after a re-enable with VDDIO moved from 1.98 to 1.62 V | at least 0.8 | 1.0919 | V/ns | ss_hot_low vddio_first=1.1 vddio_nom=1.8 | 1.0919 to 1.0919 | transistors, detectors and divider extracted |
-| Fastest edge after a re-enable with VDDIO moved from 1.98 to 1.62 V | at most 1.6 | 1.1119 | V/ns | ss_hot_low vddio_first=1.1 vddio_nom=1.8 | 1.1119 to 1.1119 | transistors, detectors and divider extracted |
+| Slowest edge after a re-enable with VDDIO moved from 1.98 to 1.62 V | at least 0.8 | 1.092 | V/ns | ss_hot_low vddio_first=1.1 vddio_nom=1.8 | 1.092 to 1.092 | transistors, detectors and divider extracted |
+| Fastest edge after a re-enable with VDDIO moved from 1.98 to 1.62 V | at most 1.6 | 1.1118 | V/ns | ss_hot_low vddio_first=1.1 vddio_nom=1.8 | 1.1118 to 1.1118 | transistors, detectors and divider extracted |
 | V reads low in the first enable at VDDIO 1.62 V | at least 2 | 2 | code | ff_cold_high vddio_first=0.9 vddio_nom=1.8 | 2 to 2 | transistors, detectors and divider extracted |
 | V reads high after the re-enable at VDDIO 1.98 V | at most 0 | 0 | code | ff_cold_high vddio_first=0.9 vddio_nom=1.8 | 0 to 0 | transistors, detectors and divider extracted |
 | Bit errors after a re-enable with VDDIO moved from 1.62 to 1.98 V | at most 0 | 0 | bits | ff_cold_high vddio_first=0.9 vddio_nom=1.8 | 0 to 0 | transistors, detectors and divider extracted |
-| Slowest edge after a re-enable with VDDIO moved from 1.62 to 1.98 V | at least 0.8 | 1.1225 | V/ns | ff_cold_high vddio_first=0.9 vddio_nom=1.8 | 1.1225 to 1.1225 | transistors, detectors and divider extracted |
-| Fastest edge after a re-enable with VDDIO moved from 1.62 to 1.98 V | at most 1.6 | 1.161 | V/ns | ff_cold_high vddio_first=0.9 vddio_nom=1.8 | 1.161 to 1.161 | transistors, detectors and divider extracted |
+| Slowest edge after a re-enable with VDDIO moved from 1.62 to 1.98 V | at least 0.8 | 1.1236 | V/ns | ff_cold_high vddio_first=0.9 vddio_nom=1.8 | 1.1236 to 1.1236 | transistors, detectors and divider extracted |
+| Fastest edge after a re-enable with VDDIO moved from 1.62 to 1.98 V | at most 1.6 | 1.1611 | V/ns | ff_cold_high vddio_first=0.9 vddio_nom=1.8 | 1.1611 to 1.1611 | transistors, detectors and divider extracted |
 | Typical reading after VDDIO arrives from 0.9 or 1.1 of nominal | at least 3 | 3 | codes | tt vddio_from=0.9 vddio_nom=1.8 sample 1 | 3 to 3 | transistors, detectors and divider extracted |
-| Model jitter at ss_hot_low, 3.3 V range, 127-bit PRBS7 with 100 mV p-p at 10 MHz on VDDIO | at most 250 | 100.68 | ps | ss_hot_low vddio_nom=3.3 | 100.68 to 100.68 | model |
-| Slowest edge, typical part at -40 C with VDD low and VDDIO high, the fastest point of the 1.8 V range before the leg table | at least 0.8 | 0.97887 | V/ns | tt temp=-40 vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 0.97887 to 0.97887 | transistors, detectors and divider extracted |
-| Fastest edge, typical part at -40 C with VDD low and VDDIO high, the fastest point of the 1.8 V range before the leg table | at most 1.6 | 1.0516 | V/ns | tt temp=-40 vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 1.0516 to 1.0516 | transistors, detectors and divider extracted |
-| Slowest edge, typical part at 85 C with VDD high and VDDIO low, the slowest point of the 1.8 V range | at least 0.8 | 0.88996 | V/ns | tt temp=85 vdd=1.98 vddio_nom=1.8 vddio_scale=0.9 | 0.88996 to 0.88996 | transistors, detectors and divider extracted |
-| Fastest edge, typical part at 85 C with VDD high and VDDIO low, the slowest point of the 1.8 V range | at most 1.6 | 1.1383 | V/ns | tt temp=85 vdd=1.98 vddio_nom=1.8 vddio_scale=0.9 | 1.1383 to 1.1383 | transistors, detectors and divider extracted |
-| Slowest edge, slow part at -40 C with VDD low and VDDIO high, the fastest point of the leg table in the 1.8 V range | at least 0.8 | 1.3554 | V/ns | ss_hot_low temp=-40 vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 1.3554 to 1.3554 | transistors, detectors and divider extracted |
-| Fastest edge, slow part at -40 C with VDD low and VDDIO high, the fastest point of the leg table in the 1.8 V range (failing, pending) | at most 1.6 | 1.662 | V/ns | ss_hot_low temp=-40 vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 1.662 to 1.662 | transistors, detectors and divider extracted |
-| Slowest edge, typical part at -40 C with VDD and VDDIO low, the fastest point of the 3.3 V range before the leg table | at least 0.8 | 1.3855 | V/ns | tt temp=-40 vdd=1.62 vddio_nom=3.3 vddio_scale=0.9 | 1.3855 to 1.3855 | transistors, detectors and divider extracted |
-| Fastest edge, typical part at -40 C with VDD and VDDIO low, the fastest point of the 3.3 V range before the leg table | at most 1.6 | 1.5037 | V/ns | tt temp=-40 vdd=1.62 vddio_nom=3.3 vddio_scale=0.9 | 1.5037 to 1.5037 | transistors, detectors and divider extracted |
-| Slowest edge, fast part at 85 C with VDD low and VDDIO high, the slowest point of the 3.3 V range before the leg table | at least 0.8 | 1.2383 | V/ns | ff_cold_high temp=85 vdd=1.62 vddio_nom=3.3 vddio_scale=1.1 | 1.2383 to 1.2383 | transistors, detectors and divider extracted |
-| Fastest edge, fast part at 85 C with VDD low and VDDIO high, the slowest point of the 3.3 V range before the leg table | at most 1.6 | 1.2743 | V/ns | ff_cold_high temp=85 vdd=1.62 vddio_nom=3.3 vddio_scale=1.1 | 1.2743 to 1.2743 | transistors, detectors and divider extracted |
-| Slowest edge, fast part at -40 C with VDD and VDDIO low, the fastest point of the leg table in the 3.3 V range | at least 0.8 | 1.3834 | V/ns | ff_cold_high temp=-40 vdd=1.62 vddio_nom=3.3 vddio_scale=0.9 | 1.3834 to 1.3834 | transistors, detectors and divider extracted |
-| Fastest edge, fast part at -40 C with VDD and VDDIO low, the fastest point of the leg table in the 3.3 V range | at most 1.6 | 1.5556 | V/ns | ff_cold_high temp=-40 vdd=1.62 vddio_nom=3.3 vddio_scale=0.9 | 1.5556 to 1.5556 | transistors, detectors and divider extracted |
-| Slowest edge, slow part at 85 C with VDD high and VDDIO low, the slowest point of the leg table in the 3.3 V range | at least 0.8 | 1.005 | V/ns | ss_hot_low temp=85 vdd=1.98 vddio_nom=3.3 vddio_scale=0.9 | 1.005 to 1.005 | transistors, detectors and divider extracted |
-| Fastest edge, slow part at 85 C with VDD high and VDDIO low, the slowest point of the leg table in the 3.3 V range | at most 1.6 | 1.0992 | V/ns | ss_hot_low temp=85 vdd=1.98 vddio_nom=3.3 vddio_scale=0.9 | 1.0992 to 1.0992 | transistors, detectors and divider extracted |
-| Peak-to-peak TIE with 100 mV p-p at 10 MHz on VDDIO, typical part at -40 C, VDD 1.62 V, VDDIO 1.98 V | at most 250 | 154.99 | ps | tt temp=-40 vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 154.99 to 154.99 | transistors, detectors and divider extracted |
-| Model jitter with 100 mV p-p at 10 MHz on VDDIO, typical part at -40 C, VDD 1.62 V, VDDIO 1.98 V | at most 250 | 139.61 | ps | tt temp=-40 vdd=1.62 vddio_nom=1.8 vddio_scale=1.1 | 139.61 to 139.61 | model |
-| Peak-to-peak TIE with 100 mV p-p at 10 MHz on VDDIO, slow part at 85 C, VDD and VDDIO 1.98 V | at most 250 | 121.39 | ps | ss_hot_low temp=85 vdd=1.98 vddio_nom=1.8 vddio_scale=1.1 | 121.39 to 121.39 | transistors, detectors and divider extracted |
-| Model jitter with 100 mV p-p at 10 MHz on VDDIO, slow part at 85 C, VDD and VDDIO 1.98 V | at most 250 | 120.12 | ps | ss_hot_low temp=85 vdd=1.98 vddio_nom=1.8 vddio_scale=1.1 | 120.12 to 120.12 | model |
-| Peak-to-peak TIE with 100 mV p-p at 10 MHz on VDDIO, fast part at 85 C, VDD 1.98 V, VDDIO 3.63 V | at most 250 | 82.042 | ps | ff_cold_high temp=85 vdd=1.98 vddio_nom=3.3 vddio_scale=1.1 | 82.042 to 82.042 | transistors, detectors and divider extracted |
-| Model jitter with 100 mV p-p at 10 MHz on VDDIO, fast part at 85 C, VDD 1.98 V, VDDIO 3.63 V | at most 250 | 77.627 | ps | ff_cold_high temp=85 vdd=1.98 vddio_nom=3.3 vddio_scale=1.1 | 77.627 to 77.627 | model |
+| Model jitter at ss_hot_low, 3.3 V range, 127-bit PRBS7 with 100 mV p-p at 10 MHz on VDDIO | at most 250 | 100.69 | ps | ss_hot_low vddio_nom=3.3 | 100.69 to 100.69 | model |
 
-The first 21 rows are the specification's; the rest are rows of our own from the design reviews. The rows from cube_tt_cold_1v8 on hold points of the PVT cube, and their figures come from `.ci/run` on a clean clone of commit b3e1b6b; every other figure in the table comes from the CI run of commit 58c4460 except the setup slack, which comes from `signoff sim` of encoder_flow on the tree after b3e1b6b and so does the hold slack (the b3e1b6b run gave -0.046 ns of setup slack, see the README). Over every slew row of a range the ratio is 1.87 in the 1.8 V range (failing) and 1.55 in the 3.3 V range. The encoder rows are judged without a process corner, and their Where column only names the run. The slack figures belong to the netlist that the stock flow synthesises itself (248 cells after synthesis with the leg table); the transistor benches simulate the 155-cell mapping of rtl/synth_encoder.tcl, and the routed netlist passes the same encoder testbench.
+The first 21 rows are the specification's; the rest are rows of our own from the design reviews. The fourteen slew rows at points of the PVT cube (typical, slow and fast parts at -40 or 85 C with the supplies at their ends) ran there on the first 24 bits of the pattern, and have since moved to `make cube`, outside CI, for CI's time; the three model jitter rows at cube points stay in CI. Over every slew row of a range, the cube points included, the ratio is 1.545 in the 1.8 V range and 1.547 in the 3.3 V range (at most 1.6). The encoder rows are judged without a process corner, and their Where column only names the run. The slack figures belong to the netlist that the stock flow synthesises itself (248 cells after synthesis with the leg table); the transistor benches simulate the 155-cell mapping of rtl/synth_encoder.tcl, and the routed netlist passes the same encoder testbench.
 
 ![slew against corner](slew_corners.png)
 
-The slew stays within 1.09 to 1.18 V/ns in both ranges at every corner, so the spread across corners is 1.08 (1.8 V) and 1.03 (3.3 V) against the limit of 1.6. These are the five locked corners, which tie the process to temperature and supply. Between them the spread of the 1.8 V range exceeds the limit (failing, see Not met).
+The slew stays within 1.09 to 1.18 V/ns in both ranges at every corner, so the spread across corners is 1.08 (1.8 V) and 1.03 (3.3 V) against the limit of 1.6. These are the five locked corners, which tie the process to temperature and supply. Between them, over seven points of the PVT cube and the locked corners, the spread is 1.55 in each range (link bench, the first 24 bits of the pattern).
 
 ![eye at the worst corner](eye_worst.png)
 
@@ -177,12 +174,12 @@ The Python model (model/, see the README) characterises the output stage at the 
 
 | ss_hot_low | Model | Transistors (link_ripple) | Model against transistors |
 |---|---|---|---|
-| 1.8 V range | 145.2 ps | 140.8 ps | +3.1% |
-| 3.3 V range | 100.7 ps | 104.9 ps | -4.0% |
+| 1.8 V range | 145.2 ps | 143.3 ps | +1.3% |
+| 3.3 V range | 100.7 ps | 100.5 ps | +0.2% |
 
 ![jitter histogram](jitter_histogram.png)
 
-The model's worst corner is ff_cold_high in the 1.8 V range at 163.3 ps. The model starts at the DOUT pin with ideal edges, while the transistor bench drives DOUT from a core buffer whose rise and fall differ by about 24 ps at ss_hot_low, and it leaves out the supply pins and the die decoupling.
+The model's worst corner is ff_cold_high in the 1.8 V range at 163.4 ps. The model starts at the DOUT pin with ideal edges, while the transistor bench drives DOUT from a core buffer whose rise and fall differ by about 24 ps at ss_hot_low, and it leaves out the supply pins and the die decoupling.
 
 ## Layout
 
@@ -194,10 +191,10 @@ The threshold divider and both corner detectors are drawn (gdstk scripts under l
 
 ## Not met or not measured
 
-- Between the locked corners the slew spread of the 1.8 V range fails. At ss, -40 C with VDD 1.62 V and VDDIO 1.98 V the VDDIO reading is still typical when data starts, and the first edges reach 1.662 V/ns, against the slowest edge of 0.890 V/ns at tt, 85 C, VDD 1.98 V, VDDIO 1.62 V: a ratio of 1.87 against 1.6, and an edge above 1.6 V/ns (failing; link bench, 64 bits, the CI run of commit b3e1b6b). The 3.3 V range holds 1.55 over the same kind of points, and the jitter with ripple holds 250 ps at the three points run. The README lists the points.
+- CI holds the PVT cube only through the model's jitter at three points. The transistor runs there are `make cube`, outside CI for CI's time: link slews at seven points (the figures in this datasheet come from the CI run of commit 12a850c, which still held them) and link_ripple jitter at three, 155, 133 and 84 ps against 250 ps (`signoff sim` on the tree of commit 12a850c).
 - At sf, -40 C with VDD 1.62 V and VDDIO 2.97 V the range detector reads the 1.8 V range, so only the 1.8 V parts drive the 3.3 V pad, with edges outside 0.8 to 1.6 V/ns (failing).
 - Disabled leakage at ff, 85 C is 8.4 to 8.7 uA against the stretch goal of 1 uA (the specification's row is a stretch row).
 - At ss, -40 C with low supplies, which lies outside the five locked corners, the fall leads the rise by 68 ps in the 1.8 V range, against the 50 ps that the design holds at the locked corners (`make crossings`, doc/design_notes.md).
-- With VDD at 0 V the highest VDDIO current is 0.94 uA (sf, 3.3 V range), close to its 1 uA row; the kit's ESD diodes raised every power-up current.
+- With VDD at 0 V the highest VDDIO current is 0.96 uA (sf, 3.3 V range), close to its 1 uA row; the kit's ESD diodes raised every power-up current, and the level detector's lvt tap select most likely the last 25 nA (0.94 uA before it).
 - Only the divider and the corner detectors are simulated from layout; every other figure is from the schematic with estimated wire loads, and no figure includes extracted wire resistance.
 - The encoder's flow netlist and the netlist in the transistor benches are two mappings of the same RTL.

@@ -321,8 +321,25 @@ With ripple (link_ripple, 127 bits, 100 mV p-p at 10 MHz on VDDIO, the same CI r
 
 **Attempt 2: the level detector's tap select passes the top of the range.** The V tap sagging at ss, -40 C was not hysteresis alone. Both strings reach 1.0 V at the top of their range, and the tap select was a 1/0.15 um transmission gate gated from core VDD. At 1.0 V with VDD 1.62 V the NMOS is off and the PMOS has 1 V of gate drive against its cold threshold: it passes 18 kohm at tt, 27 C, VDD 1.8 V but 165 kohm at ss, -40 C and 459 kohm at sf, -40 C with VDD 1.62 V (sizing/vddio_detectors.py, an op run at each corner), beside the 1.8 V string's 45 kohm. Through that the tap could not recover the comparators' kick between strobes, and the detector runs of `make leg-table` read the tap 72 mV low at ss, -40 C, VDD 1.62 V, VDDIO 1.98 V (0.928 V for 1.000 V), 38 mV low at sf and 7 mV at tt, -40 C, against taps 8 mV apart. The gates are now lvt, 2/0.15 um and 2/0.35 um as in the comparators' tap mux: 0.7 to 8.4 kohm over the same corners. The same detector run now reads the tap at 1.004 V, and V reads high from the first reading.
 
-Outside CI, `signoff sim` of the link bench with the first 24 bits of the pattern (schematic, the detectors and divider extracted, on the tree of this change) gave 1.355 to 1.375 V/ns at ss, -40 C, VDD 1.62, VDDIO 1.98 (P2 N2 V0 D2 from the start, 110 ps of rise against fall), and the other points as before: 0.979 to 1.051 V/ns at tt, -40 C, VDD 1.62, VDDIO 1.98; 0.890 to 1.138 at tt, 85 C, VDD 1.98, VDDIO 1.62; 1.386 to 1.501 at tt, -40 C, VDD 1.62, VDDIO 2.97. Over these and the locked rows the 1.8 V ratio is 1.375 / 0.890 = 1.55. The detector bench met all of its 20 rows at every corner and sample (mismatch rows 60, 60 and 120 samples), and the two ripple runs of ripple_code_changes (link, tt, 0.95 and 1.05 of 1.8 V with 100 mV at 10 MHz) gave no code change in data. The leg table was not remade: in the detector runs it was made from, every 1.8 V point at VDDIO x1.1 already read V high, which is what the stronger gate makes sure of.
+Outside CI, `signoff sim` of the link bench with the first 24 bits of the pattern (schematic, the detectors and divider extracted, on the tree of this change) gave 1.355 to 1.375 V/ns at ss, -40 C, VDD 1.62, VDDIO 1.98 (P2 N2 V0 D2 from the start, 110 ps of rise against fall), and the other points as before: 0.979 to 1.051 V/ns at tt, -40 C, VDD 1.62, VDDIO 1.98; 0.890 to 1.138 at tt, 85 C, VDD 1.98, VDDIO 1.62; 1.386 to 1.501 at tt, -40 C, VDD 1.62, VDDIO 2.97. Over these and the locked rows the 1.8 V ratio is 1.375 / 0.890 = 1.55. The detector bench met all of its 20 rows at every corner and sample (mismatch rows 60, 60 and 120 samples), and the two ripple runs of ripple_code_changes (link, tt, 0.95 and 1.05 of 1.8 V with 100 mV at 10 MHz) gave no code change in data. The leg table was not remade: in the detector runs it was made from, every 1.8 V point at VDDIO x1.1 already read V high, which is what the stronger gate makes sure of. `.ci/run` on a clean clone of commit 12a850c gave the same slews at all seven points (ratios 1.545 and 1.547 over every slew row of each range) and ended SIGNOFF PASS. The transistor jitter at the three jitter points (`signoff sim` of link_ripple on the same tree) is 155, 133 and 84 ps, the model's 140, 120 and 78 ps.
 
-**CI's time.** The CI run that was to land the leg table exited after 6962 s, close to CI's limit of 120 minutes, with the spec group failing on a row that its printed tail does not name; the run before it, of commit d21c95a, took 5233 s, and a link run of the netlists of d21c95a took 17.0 to 17.8 CPU minutes at tt here against 9.5 on average in the table of 58c4460 above, so this machine is slower, not the netlist. The same runs on the leg table's netlists took 18.4 to 18.6 CPU minutes when stopped before their end, so the larger encoder costs some but not most. Three changes keep CI inside its limit without dropping a gate of the specification: the slew rows at the seven cube points run the first 24 bits of the pattern (four rising and four falling edges; a link run of 500 ns in place of 700), the transistor jitter at the three cube points moves to `make cube-jitter` (crossings/crossings.toml, about 28 CPU minutes a run) while the model's jitter at the same points stays in CI, and the link, link_ripple and oe_restart runs may take 45, 60 and 45 minutes, since with 13 link runs sharing 8 cores each took about 29 minutes against the old limit of 30.
+Two figures moved between the CI runs of 58c4460 and 12a850c without failing: oe_step_bounce from 73.4 to 94.3 mV (at most 150), not traced, with the combinational leg table at the enable as the first suspect; and the VDDIO current with VDD at 0 V from 0.939 to 0.964 uA at sf, 3.3 V range (at most 1), most likely the lvt tap select's leakage.
+
+**CI's time.** The CI run that was to land the leg table exited after 6962 s, close to CI's limit of 120 minutes, with the spec group failing on a row that its printed tail does not name; the run before it, of commit d21c95a, took 5233 s. A link run of the netlists of d21c95a took 17.0 to 17.8 CPU minutes at tt here (13 runs sharing 8 cores), against 9.5 on average in the table of 58c4460 above, and the same runs on the leg table's netlists 18.4 to 18.6 when stopped before their end, so most of the growth is the machine, not the netlist. `.ci/run` on a clean clone of commit 12a850c, with the slew rows at the seven cube points on the first 24 bits of the pattern and the transistor jitter at the three cube points outside CI, exited 0 (SIGNOFF PASS for both configurations, spec 86 of 86, goals 4 of 4 with cube slew ratios 1.545 and 1.547) but took 120.4 minutes and 876 CPU minutes (user 52220 s, system 357 s), over CI's limit. The CPU of each ngspice run, read from /proc every 2 s by a sampler outside the project:
+
+| Bench | Runs | CPU minutes | Longest run, CPU minutes |
+|---|---|---|---|
+| link (seven of them the cube slew runs, 14.4 to 16.2 each) | 21 | 424.7 | 25.9 |
+| oe_restart | 4 | 103.2 | 27.2 |
+| detector | 198 | 69.2 | 1.9 |
+| ground_bounce | 3 | 67.1 | 23.4 |
+| link_ripple | 2 | 60.1 | 31.2 |
+| idle | 4 | 48.9 | 12.9 |
+| model (its ngspice runs; 13 model runs, three at cube points of 3.2 to 3.6 each) | 13 | 40.6 | 3.6 |
+| vddio_ramp | 1 | 18.1 | 18.1 |
+| power_up | 10 | 13.9 | 1.6 |
+| all ngspice runs | | 845.8 | |
+
+Replaying these runs in the order signoff started them on 8 slots gives 113 minutes, 7 less than the run took (build, tests, the first configuration and the faults). The order of the rows makes little difference: the runs are CPU-bound, and even longest first gives 106 minutes. So the seven cube slew runs (107 CPU minutes) moved to `make cube` as well, with the jitter runs; the replay gives 99 minutes without them. CI keeps the model's jitter at the three cube points. The link, link_ripple and oe_restart runs may take 45, 60 and 45 minutes, since with 13 link runs sharing 8 cores each took about 29 minutes against the old limit of 30. The tree without the cube slew runs was not run whole here.
 
 What is left: the P readings that sit inside their comparator's hysteresis at some cube points, the readings at typical V or D that no cube run covers, and the temperature, which no reading carries. The architecture's temperature bin (the kit's PNP against VREF taps) is the next attempt. sizing/cube_legs.py also reports tables over a temperature bin from ideal readings (1.44 in both ranges, but 124 ps of rise against fall at 1.8 V, and one bin misread at a cube end breaks 1.6).
