@@ -104,7 +104,7 @@ Between the locked corners, where temperature and the two supplies sit at differ
 | ff, -40 C, VDD 1.62 V, VDDIO 2.97 V | 3.3 V | 0, 0, 2, 2 | 1.384 to 1.555 V/ns | 7 ps |
 | ss, 85 C, VDD 1.98 V, VDDIO 2.97 V | 3.3 V | 1, 1, 2, 0 | 1.005 to 1.099 V/ns | 69 ps |
 
-These are four rising and four falling edges without ripple. Over these points and the locked corners the slew ratio is 1.55 in each range (at most 1.6, met). The 1.8 V point at ss, -40 C was the one that failed: there the VDDIO level detector's tap select could not pass the top of the range at low core VDD, the reading stayed typical until data had started, and the first edges reached 1.662 V/ns (doc/design_notes.md, Between the locked corners). With 100 mV p-p at 10 MHz on VDDIO the model gives 140, 120 and 78 ps of jitter at tt, -40 C, VDD 1.62 V, VDDIO 1.98 V; at ss, 85 C, VDD and VDDIO 1.98 V; and at ff, 85 C, VDD 1.98 V, VDDIO 3.63 V (CI, at most 250 ps, met). The transistors at the same points (link_ripple, 127 bits, about 28 CPU minutes a run; `signoff sim` on the tree of 12a850c) give 155, 133 and 84 ps (met).
+These are four rising and four falling edges without ripple. Over these points and the locked corners the slew ratio is 1.55 in each range (at most 1.6, met). doc/design_notes.md (Between the locked corners) tells how the two attempts got there. With 100 mV p-p at 10 MHz on VDDIO the model gives 140, 120 and 78 ps of jitter at tt, -40 C, VDD 1.62 V, VDDIO 1.98 V; at ss, 85 C, VDD and VDDIO 1.98 V; and at ff, 85 C, VDD 1.98 V, VDDIO 3.63 V (CI, at most 250 ps, met). The transistors at the same points (link_ripple, 127 bits, about 28 CPU minutes a run; `signoff sim` on the tree of 12a850c) give 155, 133 and 84 ps (met).
 
 ## Model
 
