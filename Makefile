@@ -99,7 +99,7 @@ crossings: build
 	wait
 	grep -h "^\(detector\|link\|link_ripple\) " build/crossings/*.log
 
-# The PVT-cube points of crossings/crossings.toml, outside CI: link slews on 24 bits at seven
+# The PVT-cube points of crossings/cube.toml, outside CI: link slews on 24 bits at seven
 # points, then link_ripple jitter at three. The logs under build/cube are read by hand.
 CUBE_SLEWS := tt:-40:1.62:1.1:1.8 tt:85:1.98:0.9:1.8 ss_hot_low:-40:1.62:1.1:1.8 \
               tt:-40:1.62:0.9:3.3 ff_cold_high:85:1.62:1.1:3.3 ff_cold_high:-40:1.62:0.9:3.3 \
@@ -113,7 +113,7 @@ cube: build
 	    for point in $$points; do \
 	        IFS=: read corner temp vdd scale nominal <<< "$$point"; \
 	        name=$${bench}_$${corner}_$${temp}_$${vdd}_$${scale}_$${nominal}; \
-	        signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 $$extra \
+	        signoff sim crossings/cube.toml $$bench --corner $$corner --samples 0 $$extra \
 	            --at temp=$$temp --at vdd=$$vdd --at vddio_scale=$$scale --at vddio_nom=$$nominal \
 	            -j 1 --out build/cube/$$name > build/cube/$$name.log 2>&1 \
 	            || echo "$$name: signoff sim failed" & \

@@ -92,7 +92,7 @@ The run took 876 CPU minutes (user and system time of the whole `.ci/run`) and 1
 
 `make crossings` was run outside CI on the same design (doc/design_notes.md, Crossings). Every crossing read every bit, and one misses a row that holds at the locked corners: at ss, -40 C and low supplies the fall leads the rise by 68 ps in the 1.8 V range.
 
-Between the locked corners, where temperature and the two supplies sit at different ends from the process, the sensors mis-track: the P reading errs slow when cold and fast when hot, and some readings sit close to their comparator's hysteresis. The leg table (rtl/leg_table.svh, made by `make leg-table`) maps the four readings at once, so that such a part still gets legs that fit. CI holds the model's jitter at three points of the PVT cube. The transistor runs at the cube, link slews at seven points on the first 24 bits of the pattern and link_ripple jitter at the three, are `make cube` (crossings/crossings.toml), outside CI, which could not carry them within its 120 minutes. The slew figures below come from the link runs of `.ci/run` on a clean clone of commit 12a850c, which still held them (schematic, detectors and divider extracted):
+Between the locked corners, where temperature and the two supplies sit at different ends from the process, the sensors mis-track: the P reading errs slow when cold and fast when hot, and some readings sit close to their comparator's hysteresis. The leg table (rtl/leg_table.svh, made by `make leg-table`) maps the four readings at once, so that such a part still gets legs that fit. CI holds the model's jitter at three points of the PVT cube. The transistor runs at the cube, link slews at seven points on the first 24 bits of the pattern and link_ripple jitter at the three, are `make cube` (crossings/cube.toml), outside CI, which could not carry them within its 120 minutes. The slew figures below come from the link runs of `.ci/run` on a clean clone of commit 12a850c, which still held them (schematic, detectors and divider extracted):
 
 | Point | Range | Codes P, N, V, D | Slowest and fastest edge | Rise against fall |
 |---|---|---|---|---|
@@ -189,6 +189,6 @@ The tests that CI runs (build from source, pytest, then `signoff run` on each co
 
     make test
 
-`.ci/run` installs make and Debian's venv module where they are missing, checks that the tools are there, and calls `make test`. The sizing sweeps run with `make sizing` and write their tables under build/sizing/. `make layout` draws the corner detectors into build/gds/ (also part of `make build`), `make crossings` runs the crossing corners outside CI (see doc/design_notes.md), `make cube` runs the link slews at seven PVT-cube points and link_ripple at three (the rows of crossings/crossings.toml, about 15 and 28 CPU minutes a run, outside CI), and `make leg-table` remakes rtl/leg_table.svh from runs of the output stage and the detector bench over the PVT cube (about 3.5 CPU hours, outside CI).
+`.ci/run` installs make and Debian's venv module where they are missing, checks that the tools are there, and calls `make test`. The sizing sweeps run with `make sizing` and write their tables under build/sizing/. `make layout` draws the corner detectors into build/gds/ (also part of `make build`), `make crossings` runs the crossing corners outside CI (see doc/design_notes.md), `make cube` runs the link slews at seven PVT-cube points and link_ripple at three (the rows of crossings/cube.toml, about 15 and 28 CPU minutes a run, outside CI), and `make leg-table` remakes rtl/leg_table.svh from runs of the output stage and the detector bench over the PVT cube (about 3.5 CPU hours, outside CI).
 
 The datasheet plots (doc/*.png except the layout pictures) are written from a finished `signoff run` by `python3 doc/plots.py build/signoff/culvert_outbuf doc`; the committed ones come from the CI run named under Results. The layout pictures come from `$PYTHON_EXE layout/plot.py build/gds doc/corner_detectors.png` and `$PYTHON_EXE layout/plot.py build/gds doc/threshold_divider.png threshold_divider`.
