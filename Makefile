@@ -85,19 +85,21 @@ leg-table: build
 CROSSING_CORNERS := ss_cold_low ff_hot_low ss_hot_low_mim_high ff_cold_high_mim_low
 crossings: build
 	mkdir -p build/crossings
+	rm -f build/crossings/*.failed
 	for corner in $(CROSSING_CORNERS); do \
 	    signoff sim crossings/crossings.toml detector link --corner $$corner --samples 0 \
 	        --at vddio_nom=1.8,3.3 -j 2 --out build/crossings/$$corner \
-	        > build/crossings/$$corner.log 2>&1 || echo "$$corner: signoff sim failed" & \
+	        > build/crossings/$$corner.log 2>&1 || { echo "$$corner: signoff sim failed"; touch build/crossings/$$corner.failed; } & \
 	done; \
 	signoff sim crossings/crossings.toml link_ripple --corner ss_hot_low \
 	    --at vdd=1.62 --at vddio_scale=1.1 --at vddio_nom=1.8 -j 1 --out build/crossings/ripple_core_low \
-	    > build/crossings/ripple_core_low.log 2>&1 || echo "ripple_core_low: signoff sim failed" & \
+	    > build/crossings/ripple_core_low.log 2>&1 || { echo "ripple_core_low: signoff sim failed"; touch build/crossings/ripple_core_low.failed; } & \
 	signoff sim crossings/crossings.toml link_ripple --corner ff_cold_high \
 	    --at vdd=1.98 --at vddio_scale=0.9 --at vddio_nom=1.8 -j 1 --out build/crossings/ripple_core_high \
-	    > build/crossings/ripple_core_high.log 2>&1 || echo "ripple_core_high: signoff sim failed" & \
+	    > build/crossings/ripple_core_high.log 2>&1 || { echo "ripple_core_high: signoff sim failed"; touch build/crossings/ripple_core_high.failed; } & \
 	wait
 	grep -h "^\(detector\|link\|link_ripple\) " build/crossings/*.log
+	! ls build/crossings/*.failed 2>/dev/null
 
 # The PVT-cube points of crossings/cube.toml, outside CI: link slews on 24 bits at seven
 # points, then link_ripple jitter at three. The logs under build/cube are read by hand.
@@ -107,6 +109,7 @@ CUBE_SLEWS := tt:-40:1.62:1.1:1.8 tt:85:1.98:0.9:1.8 ss_hot_low:-40:1.62:1.1:1.8
 CUBE_JITTER := tt:-40:1.62:1.1:1.8 ss_hot_low:85:1.98:1.1:1.8 ff_cold_high:85:1.98:1.1:3.3
 cube: build
 	mkdir -p build/cube
+	rm -f build/cube/*.failed
 	for bench in link link_ripple; do \
 	    points="$(CUBE_SLEWS)"; extra="--at bits=24 --at ripple_mv=0"; \
 	    [ $$bench = link ] || { points="$(CUBE_JITTER)"; extra=""; }; \
@@ -116,11 +119,12 @@ cube: build
 	        signoff sim crossings/cube.toml $$bench --corner $$corner --samples 0 $$extra \
 	            --at temp=$$temp --at vdd=$$vdd --at vddio_scale=$$scale --at vddio_nom=$$nominal \
 	            -j 1 --out build/cube/$$name > build/cube/$$name.log 2>&1 \
-	            || echo "$$name: signoff sim failed" & \
+	            || { echo "$$name: signoff sim failed"; touch build/cube/$$name.failed; } & \
 	    done; \
 	done; \
 	wait
 	grep -h "^link\(_ripple\)\? " build/cube/*.log
+	! ls build/cube/*.failed 2>/dev/null
 
 clean:
 	rm -rf build
