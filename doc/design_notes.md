@@ -340,6 +340,6 @@ Two figures moved between the CI runs of 58c4460 and 12a850c without failing: oe
 | power_up | 10 | 13.9 | 1.6 |
 | all ngspice runs | | 845.8 | |
 
-Replaying these runs in the order signoff started them on 8 slots gives 113 minutes, 7 less than the run took (build, tests, the first configuration and the faults). The order of the rows makes little difference: the runs are CPU-bound, and even longest first gives 106 minutes. So the seven cube slew runs (107 CPU minutes) moved out as well: the cube rows, slews and jitter, are crossings/cube.toml (the crossing configuration with those rows, apart so that `make crossings` is not multiplied by them), run by `make cube`; the replay gives 99 minutes without them. CI keeps the model's jitter at the three cube points. The link, link_ripple and oe_restart runs may take 45, 60 and 45 minutes, since with 13 link runs sharing 8 cores each took about 29 minutes against the old limit of 30. The tree without the cube slew runs was not run whole here. `make cube` on it (10 runs sharing 8 cores, 37 minutes) exited 0 and gave the same slews at the seven points as the CI run of 12a850c, and 155, 133 and 84 ps of jitter at the three points.
+Replaying these runs in the order signoff started them on 8 slots gives 113 minutes, 7 less than the run took (build, tests, the first configuration and the faults). The order of the rows makes little difference: the runs are CPU-bound, and even longest first gives 106 minutes. So the seven cube slew runs (107 CPU minutes) moved out as well: the cube rows, slews and jitter, are crossings/cube.toml (the crossing configuration with those rows, apart so that `make crossings` is not multiplied by them), run by `make cube`; the replay gives 99 minutes without them. CI keeps the model's jitter at the three cube points. The link, link_ripple and oe_restart runs may take 45, 60 and 45 minutes, since with 13 link runs sharing 8 cores each took about 29 minutes against the old limit of 30. The tree without the cube slew runs was not run whole here. `make cube` on it (10 runs sharing 8 cores, 37 minutes) exited 0 and gave the same slews at the seven points as the CI run of 12a850c, and 155, 133 and 84 ps of jitter at the three points. Both `make cube` and `make crossings` used to only echo a failed signoff sim run and still exit 0, because their runs go to the background; each failed run now leaves a marker and the target fails (checked with a signoff stand-in that exits 3).
 
 What is left: the P readings that sit inside their comparator's hysteresis at some cube points, the readings at typical V or D that no cube run covers, and the temperature, which no reading carries. The architecture's temperature bin (the kit's PNP against VREF taps) is the next attempt. sizing/cube_legs.py also reports tables over a temperature bin from ideal readings (1.44 in both ranges, but 124 ps of rise against fall at 1.8 V, and one bin misread at a cube end breaks 1.6).
