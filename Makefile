@@ -102,11 +102,12 @@ crossings: build
 	! ls build/crossings/*.failed 2>/dev/null
 
 # The PVT-cube points of crossings/cube.toml, outside CI: link slews on 24 bits at seven
-# points, then link_ripple jitter at three. The logs under build/cube are read by hand.
+# points, then link_ripple jitter at seven. The logs under build/cube are read by hand.
 CUBE_SLEWS := tt:-40:1.62:1.1:1.8 tt:85:1.98:0.9:1.8 ss_hot_low:-40:1.62:1.1:1.8 \
               tt:-40:1.62:0.9:3.3 ff_cold_high:85:1.62:1.1:3.3 ff_cold_high:-40:1.62:0.9:3.3 \
               ss_hot_low:85:1.98:0.9:3.3
-CUBE_JITTER := tt:-40:1.62:1.1:1.8 ss_hot_low:85:1.98:1.1:1.8 ff_cold_high:85:1.98:1.1:3.3
+CUBE_JITTER := tt:-40:1.62:1.1:1.8 ss_hot_low:85:1.98:1.1:1.8 ff_cold_high:85:1.98:1.1:3.3 \
+               tt:85:1.98:0.9:1.8 ss_hot_low:85:1.98:0.9:1.8 tt:-40:1.98:0.9:1.8 ss_hot_low:-40:1.98:0.9:1.8
 cube: build
 	mkdir -p build/cube
 	rm -f build/cube/*.failed
