@@ -69,14 +69,18 @@ sizing: $(VENV)/installed
 	done
 
 # The encoder's leg table, outside CI: the output stage at every code over the PVT cube,
-# then the detector bench at the same points, then rtl/leg_table.svh
+# then the detector bench at the same points, then rtl/leg_table.svh. The detector rows expect
+# the codes of their own corner, so most of them miss at these points and signoff sim exits
+# non-zero; its status is printed, and sizing/leg_table.py fails on any point whose run did not end.
 LEG_CORNERS := tt ss_hot_low ff_cold_high sf fs
 leg-table: build
 	$(PYTHON) sizing/cube_legs.py --subset
+	mkdir -p build/sizing
 	for corner in $(LEG_CORNERS); do \
 	    signoff sim signoff/culvert_outbuf.toml detector --corner $$corner --samples 0 \
 	        --at temp=-40,27,85 --at vdd=1.62,1.98 --at vddio_scale=0.9,1.1 --at vddio_nom=1.8,3.3 \
-	        -j $$(nproc) --out build/sizing/leg_table/$$corner > build/sizing/leg_table_$$corner.log 2>&1 || exit 1; \
+	        -j $$(nproc) --out build/sizing/leg_table/$$corner > build/sizing/leg_table_$$corner.log 2>&1; \
+	    echo "$$corner: signoff sim exit $$?, log build/sizing/leg_table_$$corner.log"; \
 	done
 	$(PYTHON) sizing/leg_table.py build/sizing/leg_table --write
 
