@@ -252,4 +252,9 @@ The buffer as it passed every locked row was reviewed by reading its netlists, b
      - Between the locked corners the P reading drifts with temperature: slew ratios 1.74 and 1.75, jitter 396 ps.
      - high
      - Leg table over the four readings; lvt tap select in the VDDIO level detector.
-     - Cube rows met; transistor jitter there outside CI.
+     - Cube slew rows met; transistor jitter there outside CI.
+   * - R41
+     - With VDD 1.98 V and VDDIO 1.62 V (1.8 V) one reading spans -40 and 85 C: jitter 262 to 268 ps.
+     - high
+     - One fewer P leg there: 199 ps hot, 382 ps cold; not taken.
+     - Missed: ``signoff/pending`` row cube_jitter_1v8_low_vddio.

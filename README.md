@@ -43,7 +43,7 @@ The link bench sends the first 64 bits of PRBS7 at 200 Mb/s through the package 
 | Slew, 3.3 V range | 0.8 to 1.6 V/ns | 1.13 to 1.15 V/ns | five corners | met |
 | Slew ratio across corners | at most 1.6 (stretch 1.4) | 1.08 (1.8 V), 1.03 (3.3 V) | five locked corners | met, stretch met |
 | Slew ratio with points between the locked corners | at most 1.6 | 1.545 (1.8 V), 1.547 (3.3 V) | seven points of the PVT cube (below) and the locked corners; the cube runs are now `make cube` | met |
-| Jitter between the locked corners | at most 250 ps | model 140, 120 and 78 ps; transistors 155, 133 and 84 ps (`signoff sim`, outside CI) | three points of the PVT cube (below) | met |
+| Jitter between the locked corners | at most 250 ps | with VDD 1.98 V and VDDIO 1.62 V, 1.8 V range: transistors 261.6 ps (tt, 85 C), 264.6 (ss, 85 C), 267.9 (ss, -40 C), 216.5 (tt, -40 C); elsewhere 155, 133 and 84 ps (`signoff sim` of link_ripple, outside CI); the model 78 to 289 ps (CI) | seven points of the PVT cube (below) | not met: fails at 85 C with VDD 1.98 V and VDDIO 1.62 V in the 1.8 V range, and at ss, -40 C with the same supplies |
 | Eye height | at least 70% of VDDIO | 97.7 to 99.98 % | ten runs | met |
 | Detector codes, fast and slow | 0 and 2 | 0 at ff_cold_high, 2 at ss_hot_low | both ranges | met |
 | Distinct P and N codes | at least 1 | 1 | sf, fs | met, in both configurations |
@@ -92,7 +92,7 @@ The run took 876 CPU minutes (user and system time of the whole `.ci/run`) and 1
 
 `make crossings` was run outside CI on the same design (doc/design_notes.md, Crossings). Every crossing read every bit, and one misses a row that holds at the locked corners: at ss, -40 C and low supplies the fall leads the rise by 68 ps in the 1.8 V range.
 
-Between the locked corners, where temperature and the two supplies sit at different ends from the process, the sensors mis-track: the P reading errs slow when cold and fast when hot, and some readings sit close to their comparator's hysteresis. The leg table (rtl/leg_table.svh, made by `make leg-table`) maps the four readings at once, so that such a part still gets legs that fit. CI holds the model's jitter at three points of the PVT cube. The transistor runs at the cube, link slews at seven points on the first 24 bits of the pattern and link_ripple jitter at the three, are `make cube` (crossings/cube.toml), outside CI, which could not carry them within its 120 minutes. The slew figures below come from the link runs of `.ci/run` on a clean clone of commit 12a850c, which still held them (schematic, detectors and divider extracted):
+Between the locked corners, where temperature and the two supplies sit at different ends from the process, the sensors mis-track: the P reading errs slow when cold and fast when hot, and some readings sit close to their comparator's hysteresis. The leg table (rtl/leg_table.svh, made by `make leg-table`) maps the four readings at once, so that such a part still gets legs that fit. CI holds the model's jitter at seven points of the PVT cube. The transistor runs at the cube, link slews at seven points on the first 24 bits of the pattern and link_ripple jitter at the seven, are `make cube` (crossings/cube.toml), outside CI, which could not carry them within its 120 minutes. The slew figures below come from the link runs of `.ci/run` on a clean clone of commit 12a850c, which still held them (schematic, detectors and divider extracted):
 
 | Point | Range | Codes P, N, V, D | Slowest and fastest edge | Rise against fall |
 |---|---|---|---|---|
@@ -105,6 +105,17 @@ Between the locked corners, where temperature and the two supplies sit at differ
 | ss, 85 C, VDD 1.98 V, VDDIO 2.97 V | 3.3 V | 1, 1, 2, 0 | 1.005 to 1.099 V/ns | 69 ps |
 
 These are four rising and four falling edges without ripple. Over these points and the locked corners the slew ratio is 1.55 in each range (at most 1.6, met). doc/design_notes.md (Between the locked corners) tells how the two attempts got there. With 100 mV p-p at 10 MHz on VDDIO the model gives 140, 120 and 78 ps of jitter at tt, -40 C, VDD 1.62 V, VDDIO 1.98 V; at ss, 85 C, VDD and VDDIO 1.98 V; and at ff, 85 C, VDD 1.98 V, VDDIO 3.63 V (CI, at most 250 ps, met). The transistors at the same points (link_ripple, 127 bits, about 28 CPU minutes a run; `signoff sim` on the tree of 12a850c) give 155, 133 and 84 ps (met).
+
+The jitter fails at 85 C with VDD 1.98 V and VDDIO 1.62 V in the 1.8 V range, and at ss, -40 C with the same supplies (link_ripple, `signoff sim` of crossings/cube.toml on the tree of commit a07fa6f, outside CI):
+
+| Point | Codes P, N, V, D | Jitter | Rise against fall | Model (CI row) |
+|---|---|---|---|---|
+| tt, 85 C | 1, 1, 2, 0 | 261.6 ps | fall lags by 141 ps | 236.0 ps |
+| ss, 85 C | 2, 2, 2, 0 | 264.6 ps | fall lags by 140 ps | 230.3 ps |
+| tt, -40 C | 1, 1, 2, 0 | 216.5 ps | fall leads by 70 ps | 247.7 ps |
+| ss, -40 C | 2, 2, 2, 0 | 267.9 ps | fall leads by 83 ps | 288.6 ps (missed, in signoff/pending) |
+
+A part reads the same at both temperature ends there, while its rise against fall moves by about 200 ps between them, and at -40 C the pull-up, whose gate drive is VDDIO itself, spreads its rising edges by 217 to 268 ps under the ripple. No code of the leg table holds both ends (doc/design_notes.md, Between the locked corners, attempt 3), so the miss stands in signoff/pending. The model misses the pull-up's ripple sensitivity at low VDDIO and cold, so its figures at these points come from its rise against fall, not from the ripple.
 
 ## Model
 
@@ -146,7 +157,9 @@ A further output stage (spice/output_stage.sp) takes the twelve code bits and RA
 
 ## Codes
 
-| Reading | Group bits [2:0] |
+Each group's code is its reading, except for the sets of four readings that the leg table lists (rtl/leg_table.svh), where one group's code also depends on the other readings (the datasheet's Codes section gives an example).
+
+| Code | Group bits [2:0] |
 |---|---|
 | EN high | 111 |
 | RESET high, EN low | 011 |
@@ -157,7 +170,7 @@ A further output stage (spice/output_stage.sp) takes the twelve code bits and RA
 | OE low, or VDDIO power-good low | 000, at once |
 | after OE rises, until the ninth CLK falling edge | 000 |
 
-A reading comes every two CLK cycles. A code moves one step only after four successive readings agree, so VDDIO ripple cannot move it during data.
+A reading comes every two CLK cycles. The held reading of a group moves one step only after four successive readings agree, so VDDIO ripple cannot move it, or the code that the leg table makes of it, during data.
 
 ## Layout of the repository
 

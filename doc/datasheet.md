@@ -158,7 +158,7 @@ Every figure below comes from the `signoff run` inside `.ci/run` on a clean clon
 | Typical reading after VDDIO arrives from 0.9 or 1.1 of nominal | at least 3 | 3 | codes | tt vddio_from=0.9 vddio_nom=1.8 sample 1 | 3 to 3 | transistors, detectors and divider extracted |
 | Model jitter at ss_hot_low, 3.3 V range, 127-bit PRBS7 with 100 mV p-p at 10 MHz on VDDIO | at most 250 | 100.69 | ps | ss_hot_low vddio_nom=3.3 | 100.69 to 100.69 | model |
 
-The first 21 rows are the specification's; the rest are rows of our own from the design reviews. The fourteen slew rows at points of the PVT cube (typical, slow and fast parts at -40 or 85 C with the supplies at their ends) ran there on the first 24 bits of the pattern, and have since moved to `make cube`, outside CI, for CI's time; the three model jitter rows at cube points stay in CI. Over every slew row of a range, the cube points included, the ratio is 1.545 in the 1.8 V range and 1.547 in the 3.3 V range (at most 1.6). The encoder rows are judged without a process corner, and their Where column only names the run. The slack figures belong to the netlist that the stock flow synthesises itself (248 cells after synthesis with the leg table); the transistor benches simulate the 155-cell mapping of rtl/synth_encoder.tcl, and the routed netlist passes the same encoder testbench.
+The first 21 rows are the specification's; the rest are rows of our own from the design reviews. The fourteen slew rows at points of the PVT cube (typical, slow and fast parts at -40 or 85 C with the supplies at their ends) ran there on the first 24 bits of the pattern, and have since moved to `make cube`, outside CI, for CI's time; the model jitter rows at cube points stay in CI. The four of them at VDD 1.98 V and VDDIO 1.62 V came after that run, and are not in the table: `signoff sim` on the tree of commit a07fa6f gives 236.0 ps (tt, 85 C), 230.3 ps (ss, 85 C), 247.7 ps (tt, -40 C) and 288.6 ps (ss, -40 C, missed) against at most 250 ps. Over every slew row of a range, the cube points included, the ratio is 1.545 in the 1.8 V range and 1.547 in the 3.3 V range (at most 1.6). The encoder rows are judged without a process corner, and their Where column only names the run. The slack figures belong to the netlist that the stock flow synthesises itself (248 cells after synthesis with the leg table); the transistor benches simulate the 155-cell mapping of rtl/synth_encoder.tcl, and the routed netlist passes the same encoder testbench.
 
 ![slew against corner](slew_corners.png)
 
@@ -179,7 +179,7 @@ The Python model (model/, see the README) characterises the output stage at the 
 
 ![jitter histogram](jitter_histogram.png)
 
-The model's worst corner is ff_cold_high in the 1.8 V range at 163.4 ps. The model starts at the DOUT pin with ideal edges, while the transistor bench drives DOUT from a core buffer whose rise and fall differ by about 24 ps at ss_hot_low, and it leaves out the supply pins and the die decoupling.
+The model's worst corner is ff_cold_high in the 1.8 V range at 163.4 ps. The model starts at the DOUT pin with ideal edges, while the transistor bench drives DOUT from a core buffer whose rise and fall differ by about 24 ps at ss_hot_low, and it leaves out the supply pins and the die decoupling. Between the locked corners it agrees less: with VDD 1.98 V and VDDIO 1.62 V in the 1.8 V range it gives 236.0 and 230.3 ps at tt and ss, 85 C against 261.6 and 264.6 ps on transistors, and 247.7 and 288.6 ps at -40 C against 216.5 and 267.9 ps, because its rise hardly moves with VDDIO there while the transistors' rising edges spread by more than 200 ps under the ripple (`signoff sim` on the tree of commit a07fa6f).
 
 ## Layout
 
@@ -191,7 +191,8 @@ The threshold divider and both corner detectors are drawn (gdstk scripts under l
 
 ## Not met or not measured
 
-- CI holds the PVT cube only through the model's jitter at three points. The transistor runs there are `make cube`, outside CI for CI's time: link slews at seven points (the figures in this datasheet come from the CI run of commit 12a850c, which still held them) and link_ripple jitter at three, 155, 133 and 84 ps against 250 ps (`signoff sim` on the tree of commit 12a850c).
+- The jitter with 100 mV p-p at 10 MHz on VDDIO fails at 85 C with VDD 1.98 V and VDDIO 1.62 V in the 1.8 V range, and at ss, -40 C with the same supplies: 261.6 ps at tt, 85 C, 264.6 ps at ss, 85 C and 267.9 ps at ss, -40 C against at most 250 ps (216.5 ps at tt, -40 C; link_ripple, `signoff sim` of crossings/cube.toml on the tree of commit a07fa6f, outside CI). A part reads the same at both temperature ends there while its rise against fall moves by about 200 ps between them, and at -40 C the pull-up spreads its rising edges by up to 268 ps under the ripple; no leg-table code holds both ends (doc/design_notes.md, Between the locked corners, attempt 3).
+- CI holds the PVT cube only through the model's jitter at seven points. The model's figures there come from its rise against fall, not from the ripple, whose effect on the pull-up at low VDDIO and cold it misses; its row at ss, -40 C, VDD 1.98 V, VDDIO 1.62 V misses (288.6 ps). The transistor runs at the cube are `make cube`, outside CI for CI's time: link slews at seven points (the figures in this datasheet come from the CI run of commit 12a850c, which still held them) and link_ripple jitter at seven, 155, 133 and 84 ps at the three points outside the failing supplies (`signoff sim` on the tree of commit 12a850c).
 - At sf, -40 C with VDD 1.62 V and VDDIO 2.97 V the range detector reads the 1.8 V range, so only the 1.8 V parts drive the 3.3 V pad, with edges outside 0.8 to 1.6 V/ns (failing).
 - Disabled leakage at ff, 85 C is 8.4 to 8.7 uA against the stretch goal of 1 uA (the specification's row is a stretch row).
 - At ss, -40 C with low supplies, which lies outside the five locked corners, the fall leads the rise by 68 ps in the 1.8 V range, against the 50 ps that the design holds at the locked corners (`make crossings`, doc/design_notes.md).

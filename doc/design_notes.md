@@ -342,4 +342,19 @@ Two figures moved between the CI runs of 58c4460 and 12a850c without failing: oe
 
 Replaying these runs in the order signoff started them on 8 slots gives 113 minutes, 7 less than the run took (build, tests, the first configuration and the faults). The order of the rows makes little difference: the runs are CPU-bound, and even longest first gives 106 minutes. So the seven cube slew runs (107 CPU minutes) moved out as well: the cube rows, slews and jitter, are crossings/cube.toml (the crossing configuration with those rows, apart so that `make crossings` is not multiplied by them), run by `make cube`; the replay gives 99 minutes without them. CI keeps the model's jitter at the three cube points. The link, link_ripple and oe_restart runs may take 45, 60 and 45 minutes, since with 13 link runs sharing 8 cores each took about 29 minutes against the old limit of 30. The tree without the cube slew runs was not run whole here. `make cube` on it (10 runs sharing 8 cores, 37 minutes) exited 0 and gave the same slews at the seven points as the CI run of 12a850c, and 155, 133 and 84 ps of jitter at the three points. Both `make cube` and `make crossings` used to only echo a failed signoff sim run and still exit 0, because their runs go to the background; each failed run now leaves a marker and the target fails (checked with a signoff stand-in that exits 3).
 
-What is left: the P readings that sit inside their comparator's hysteresis at some cube points, the readings at typical V or D that no cube run covers, and the temperature, which no reading carries. The architecture's temperature bin (the kit's PNP against VREF taps) is the next attempt. sizing/cube_legs.py also reports tables over a temperature bin from ideal readings (1.44 in both ranges, but 124 ps of rise against fall at 1.8 V, and one bin misread at a cube end breaks 1.6).
+**Attempt 3: the readings of VDD high with VDDIO low, at both temperature ends.** With VDD 1.98 V and VDDIO 1.62 V (1.8 V range) the detector bench reads P1 N1 V2 D0 at tt and P2 N2 V2 D0 at ss at both -40 and 85 C (the cube and detector runs of `make leg-table`, made step by step on the tree of commit a07fa6f; sizing/leg_table.py reproduces rtl/leg_table.svh from them as committed, though one 3.3 V cube point, ss, 85 C, VDD 1.62 V, VDDIO x1.1, stopped twice with a time step too small and is left out), and the table leaves both as read. link_ripple there (127 bits, 100 mV p-p at 10 MHz on VDDIO, schematic with the detectors and divider extracted, `signoff sim` of crossings/cube.toml on the tree of a07fa6f, outside CI; no bit error and no code step in data in any run):
+
+| Point | Jitter | Rise against fall | Rise edges alone | Fall edges alone | Without ripple |
+|---|---|---|---|---|---|
+| tt, 85 C | 261.6 ps | fall lags by 141 ps | 141.7 ps | 89.3 ps | 167.3 ps, fall lags by 153 ps |
+| ss, 85 C | 264.6 ps | fall lags by 140 ps | 154.5 ps | 88.9 ps | not run |
+| tt, -40 C | 216.5 ps | fall leads by 70 ps | 216.5 ps | 83.0 ps | 71.6 ps, rise edges alone 26.8 ps |
+| ss, -40 C | 267.9 ps | fall leads by 83 ps | 267.9 ps | 77.4 ps | 80.3 ps, rise edges alone 22.0 ps |
+
+So two things miss. At 85 C the fall lags: on the output stage alone (sizing/cube_legs.py, on this tree) the 1.8 V pull-down at N1 D0, gated from VDD at 1.98 V, falls from 1.17 to 0.89 V/ns between -40 and 85 C at tt, while the pull-up at P1 V2, gated from VDDIO at 1.62 V, rises from 1.05 to 1.15 V/ns, so one code moves rise against fall by about 200 ps over temperature and no reading carries it. At -40 C the rise alone spreads ten times as much with the ripple as without (217 against 27 ps at tt, 268 against 22 ps at ss, where its slew runs from 0.81 to 1.14 V/ns): the pull-up's gate drive is VDDIO itself, 1.62 V against a cold threshold, and at ss every pull-up leg is already on. Taking the peak-to-peak as rise against fall plus half of each edge's own spread, both ends hold 250 ps at tt only if the fall moves about 7 to 30 ps earlier against the rise, and the table's smallest step, one P leg, moves it about 60 ps; at ss no code helps the -40 C point.
+
+The trial confirmed it: one fewer P leg for both readings (P0 N1 V2 D0 at tt, P1 N2 V2 D0 at ss, in a copy of the tree with the encoder netlist remade) gave 199.2 and 179.7 ps at 85 C but 308.3 and 382.1 ps at -40 C, where the slowest rise at ss fell to 0.70 V/ns, below the slew limit. It was not taken, and the miss stands in signoff/pending (cube_jitter_1v8_low_vddio) with the present table's figures as its best. Two earlier trial runs were wasted: they changed rtl/leg_table.svh and build/encoder but not spice/slew_encoder.sp, the committed view that the benches simulate, so they ran the committed table and gave its figures. One of their tables also stopped rtl/synth_encoder.tcl: `opt -full` after the flip-flop mapping left a word-level $mux that abc does not map, and spice_netlist.py refused it as a cell not in the kit's SPICE. A `techmap` and `opt -fast` after that `opt -full` mends it (checked on that copy; the committed table then maps to the same cells and nets, with abc's net names renumbered); it is not taken, because the table did not change. `make leg-table` also stopped at its first corner, because the detector rows miss at most cube points and signoff sim then exits non-zero; it now prints that status and leaves the test to sizing/leg_table.py, which fails on any point whose run did not end.
+
+CI now holds the model's jitter at these four points too. The model (`signoff sim` on the tree of a07fa6f) gives 236.0 and 230.3 ps at tt and ss, 85 C (transistors 261.6 and 264.6), and 247.7 and 288.6 ps at tt and ss, -40 C (216.5 and 267.9). Its totals come from rise against fall (109 and 120 ps at -40 C against 70 and 83 on transistors), not from the ripple: its rise moves by 0.2 to 0.3 ps per 100 mV of VDDIO at -40 C, where the transistor rises spread by more than 200 ps. So the model's ripple term misses the pull-up's sensitivity at low VDDIO and cold, and its figures at these points are not a prediction of the transistors'. The row at ss, -40 C misses in CI and stands in signoff/pending.
+
+What is left: the temperature, which no reading carries, and the pull-up's gate drive at low VDDIO, which sets its ripple sensitivity; together they fail the jitter at VDD 1.98 V with VDDIO 1.62 V in the 1.8 V range (attempt 3). Also the P readings that sit inside their comparator's hysteresis at some cube points, and the readings at typical V or D that no cube run covers. The architecture's temperature bin (the kit's PNP against VREF taps) would carry the first, at about 18 uA more (culvert_outbuf architecture, Holding the edges over the PVT cube) where the detector and bias current is 181.4 uA of its 200 uA at tt in the 3.3 V range (CI run of 12a850c, encoder cells without layout parasitics). sizing/cube_legs.py also reports tables over a temperature bin from ideal readings (1.44 in both ranges, but 124 ps of rise against fall at 1.8 V, and one bin misread at a cube end breaks 1.6).
