@@ -20,7 +20,7 @@ In the 3.3 V range each leg is driven through a level shifter and a VDDIO final 
 
 ## Results
 
-The figures below come from the `signoff run` inside `.ci/run` on a clean clone of commit 12a850c (2026-12-25, 8 cores, empty HOME), which ended SIGNOFF PASS for both configurations (spec 86 of 86, goals 4 of 4, faults 3 of 3) with no row of the specification pending. That run still held the slew rows at seven points of the PVT cube, which have since moved out of CI to `make cube` for CI's time (below); no whole `.ci/run` was made after that move. The two corner detectors and the threshold divider are simulated from their extracted layouts (C-only extraction by signoff); every other block is simulated from its schematic with estimated wire loads. The model rows come from the Python model. doc/datasheet.md lists every row with its worst figure and corner.
+The figures below come from the `signoff run` inside `.ci/run` on a clean clone of commit 12a850c (2026-12-25, 8 cores, empty HOME), which ended SIGNOFF PASS for both configurations (spec 86 of 86, goals 4 of 4, faults 3 of 3) with no row of the specification pending. That run still held the slew rows at seven points of the PVT cube, which have since moved out of CI to `make cube` for CI's time (below). `.ci/run` on a clean clone of commit 57b0c76 (2026-12-25, 8 cores, empty HOME), after that move and with the model's jitter rows at VDD 1.98 V and VDDIO 1.62 V added, ended SIGNOFF OPEN for culvert_outbuf (spec 75 of 76 items, the one open being the model's jitter at ss, -40 C, VDD 1.98 V, VDDIO 1.62 V, which stands in signoff/pending; goals 2 of 2; faults 3 of 3) and SIGNOFF PASS for corner_detectors, in 59.3 minutes and 422.6 CPU minutes; its figures of the rows that both runs hold are not copied here. The two corner detectors and the threshold divider are simulated from their extracted layouts (C-only extraction by signoff); every other block is simulated from its schematic with estimated wire loads. The model rows come from the Python model. doc/datasheet.md lists every row with its worst figure and corner.
 
 The link bench sends the first 64 bits of PRBS7 at 200 Mb/s through the package into 5 pF, starting 16 CLK cycles after RESET. Codes are the final PSTAT, NSTAT, VSTAT and DSTAT group bits; rise against fall is the difference of the mean DOUT-to-load delays of rising and falling edges at VDDIO/2.
 

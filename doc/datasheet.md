@@ -158,7 +158,7 @@ Every figure below comes from the `signoff run` inside `.ci/run` on a clean clon
 | Typical reading after VDDIO arrives from 0.9 or 1.1 of nominal | at least 3 | 3 | codes | tt vddio_from=0.9 vddio_nom=1.8 sample 1 | 3 to 3 | transistors, detectors and divider extracted |
 | Model jitter at ss_hot_low, 3.3 V range, 127-bit PRBS7 with 100 mV p-p at 10 MHz on VDDIO | at most 250 | 100.69 | ps | ss_hot_low vddio_nom=3.3 | 100.69 to 100.69 | model |
 
-The first 21 rows are the specification's; the rest are rows of our own from the design reviews. The fourteen slew rows at points of the PVT cube (typical, slow and fast parts at -40 or 85 C with the supplies at their ends) ran there on the first 24 bits of the pattern, and have since moved to `make cube`, outside CI, for CI's time; the model jitter rows at cube points stay in CI. The four of them at VDD 1.98 V and VDDIO 1.62 V came after that run, and are not in the table: `signoff sim` on the tree of commit a07fa6f gives 236.0 ps (tt, 85 C), 230.3 ps (ss, 85 C), 247.7 ps (tt, -40 C) and 288.6 ps (ss, -40 C, missed) against at most 250 ps. Over every slew row of a range, the cube points included, the ratio is 1.545 in the 1.8 V range and 1.547 in the 3.3 V range (at most 1.6). The encoder rows are judged without a process corner, and their Where column only names the run. The slack figures belong to the netlist that the stock flow synthesises itself (248 cells after synthesis with the leg table); the transistor benches simulate the 155-cell mapping of rtl/synth_encoder.tcl, and the routed netlist passes the same encoder testbench.
+The first 21 rows are the specification's; the rest are rows of our own from the design reviews. The fourteen slew rows at points of the PVT cube (typical, slow and fast parts at -40 or 85 C with the supplies at their ends) ran there on the first 24 bits of the pattern, and have since moved to `make cube`, outside CI, for CI's time; the model jitter rows at cube points stay in CI. The four of them at VDD 1.98 V and VDDIO 1.62 V came after that run, and are not in the table: `signoff sim` on the tree of commit a07fa6f gives 236.0 ps (tt, 85 C), 230.3 ps (ss, 85 C), 247.7 ps (tt, -40 C) and 288.6 ps (ss, -40 C, missed) against at most 250 ps, and the `.ci/run` of commit 57b0c76 gave the same four figures. Over every slew row of a range, the cube points included, the ratio is 1.545 in the 1.8 V range and 1.547 in the 3.3 V range (at most 1.6). The encoder rows are judged without a process corner, and their Where column only names the run. The slack figures belong to the netlist that the stock flow synthesises itself (248 cells after synthesis with the leg table); the transistor benches simulate the 155-cell mapping of rtl/synth_encoder.tcl, and the routed netlist passes the same encoder testbench.
 
 ![slew against corner](slew_corners.png)
 
