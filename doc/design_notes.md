@@ -340,7 +340,7 @@ Two figures moved between the CI runs of 58c4460 and 12a850c without failing: oe
 | power_up | 10 | 13.9 | 1.6 |
 | all ngspice runs | | 845.8 | |
 
-Replaying these runs in the order signoff started them on 8 slots gives 113 minutes, 7 less than the run took (build, tests, the first configuration and the faults). The order of the rows makes little difference: the runs are CPU-bound, and even longest first gives 106 minutes. So the seven cube slew runs (107 CPU minutes) moved out as well: the cube rows, slews and jitter, are crossings/cube.toml (the crossing configuration with those rows, apart so that `make crossings` is not multiplied by them), run by `make cube`; the replay gives 99 minutes without them. CI keeps the model's jitter at the three cube points. The link, link_ripple and oe_restart runs may take 45, 60 and 45 minutes, since with 13 link runs sharing 8 cores each took about 29 minutes against the old limit of 30. The tree without the cube slew runs was not run whole then; later, `.ci/run` on a clean clone of commit 57b0c76 (the same netlists, with four model rows more) took 59.3 minutes and 422.6 CPU minutes (user and system), a fall that the removed runs do not explain alone and that was not traced, since the CPU of each run was not sampled. `make cube` on it (10 runs sharing 8 cores, 37 minutes) exited 0 and gave the same slews at the seven points as the CI run of 12a850c, and 155, 133 and 84 ps of jitter at the three points. Both `make cube` and `make crossings` used to only echo a failed signoff sim run and still exit 0, because their runs go to the background; each failed run now leaves a marker and the target fails (checked with a signoff stand-in that exits 3).
+Replaying these runs in the order signoff started them on 8 slots gives 113 minutes, 7 less than the run took (build, tests, the first configuration and the faults). The order of the rows makes little difference: the runs are CPU-bound, and even longest first gives 106 minutes. So the seven cube slew runs (107 CPU minutes) moved out as well: the cube rows, slews and jitter, are crossings/cube.toml (the crossing configuration with those rows, apart so that `make crossings` is not multiplied by them), run by `make cube`; the replay gives 99 minutes without them. CI keeps the model's jitter at the three cube points. The link, link_ripple and oe_restart runs may take 45, 60 and 45 minutes, since with 13 link runs sharing 8 cores each took about 29 minutes against the old limit of 30. The tree without the cube slew runs was not run whole then. `make cube` on it (10 runs sharing 8 cores, 37 minutes) exited 0 and gave the same slews at the seven points as the CI run of 12a850c, and 155, 133 and 84 ps of jitter at the three points. Both `make cube` and `make crossings` used to only echo a failed signoff sim run and still exit 0, because their runs go to the background; each failed run now leaves a marker and the target fails (checked with a signoff stand-in that exits 3). Later, `.ci/run` on a clean clone of commit 57b0c76 (the same netlists, with four model rows more) took 59.3 minutes and 422.6 CPU minutes (user and system), a fall that the removed runs do not explain alone and that was not traced, since the CPU of each run was not sampled.
 
 **Attempt 3: the readings of VDD high with VDDIO low, at both temperature ends.** With VDD 1.98 V and VDDIO 1.62 V (1.8 V range) the detector bench reads P1 N1 V2 D0 at tt and P2 N2 V2 D0 at ss at both -40 and 85 C (the cube and detector runs of `make leg-table`, made step by step on the tree of commit a07fa6f; sizing/leg_table.py reproduces rtl/leg_table.svh from them as committed, though one 3.3 V cube point, ss, 85 C, VDD 1.62 V, VDDIO x1.1, stopped twice with a time step too small and is left out), and the table leaves both as read. link_ripple there (127 bits, 100 mV p-p at 10 MHz on VDDIO, schematic with the detectors and divider extracted, `signoff sim` of crossings/cube.toml on the tree of a07fa6f, outside CI; no bit error and no code step in data in any run):
 
