@@ -71,10 +71,12 @@ sizing: $(VENV)/installed
 # The encoder's leg table, outside CI: the output stage at every code over the PVT cube,
 # then the detector bench at the same points, then rtl/leg_table.svh. The detector rows expect
 # the codes of their own corner, so most of them miss at these points and signoff sim exits
-# non-zero; its status is printed, and sizing/leg_table.py fails on any point whose run did not end.
+# non-zero; its status is printed, and sizing/leg_table.py fails on any point whose run did not end,
+# so the folders of earlier runs are cleared first.
 LEG_CORNERS := tt ss_hot_low ff_cold_high sf fs
 leg-table: build
 	$(PYTHON) sizing/cube_legs.py --subset
+	rm -rf build/sizing/leg_table
 	mkdir -p build/sizing
 	for corner in $(LEG_CORNERS); do \
 	    signoff sim signoff/culvert_outbuf.toml detector --corner $$corner --samples 0 \

@@ -351,9 +351,9 @@ Replaying these runs in the order signoff started them on 8 slots gives 113 minu
 | tt, -40 C | 216.5 ps | fall leads by 70 ps | 216.5 ps | 83.0 ps | 71.6 ps, rise edges alone 26.8 ps |
 | ss, -40 C | 267.9 ps | fall leads by 83 ps | 267.9 ps | 77.4 ps | 80.3 ps, rise edges alone 22.0 ps |
 
-So two things miss. At 85 C the fall lags: on the output stage alone (sizing/cube_legs.py, on this tree) the 1.8 V pull-down at N1 D0, gated from VDD at 1.98 V, falls from 1.17 to 0.89 V/ns between -40 and 85 C at tt, while the pull-up at P1 V2, gated from VDDIO at 1.62 V, rises from 1.05 to 1.15 V/ns, so one code moves rise against fall by about 200 ps over temperature and no reading carries it. At -40 C the rise alone spreads ten times as much with the ripple as without (217 against 27 ps at tt, 268 against 22 ps at ss, where its slew runs from 0.81 to 1.14 V/ns): the pull-up's gate drive is VDDIO itself, 1.62 V against a cold threshold, and at ss every pull-up leg is already on. Taking the peak-to-peak as rise against fall plus half of each edge's own spread, both ends hold 250 ps at tt only if the fall moves about 7 to 30 ps earlier against the rise, and the table's smallest step, one P leg, moves it about 60 ps; at ss no code helps the -40 C point.
+So two things miss. At 85 C the fall lags: on the output stage alone (sizing/cube_legs.py, on this tree) the 1.8 V pull-down at N1 D0, gated from VDD at 1.98 V, falls from 1.17 to 0.89 V/ns between -40 and 85 C at tt, while the pull-up at P1 V2, gated from VDDIO at 1.62 V, rises from 1.05 to 1.15 V/ns, so one code moves rise against fall by about 200 ps over temperature and no reading carries it. At -40 C the rise alone spreads eight to twelve times as much with the ripple as without (217 against 27 ps at tt, 268 against 22 ps at ss, where its slew runs from 0.81 to 1.14 V/ns): the pull-up's gate drive is VDDIO itself, 1.62 V against a cold threshold, and at ss every pull-up leg is already on. Taking the peak-to-peak as rise against fall plus half of each edge's own spread, both ends hold 250 ps at tt only if the fall moves about 7 to 30 ps earlier against the rise, and the table's smallest step, one P leg, moves it about 60 ps; at ss no code helps the -40 C point.
 
-The trial confirmed it: one fewer P leg for both readings (P0 N1 V2 D0 at tt, P1 N2 V2 D0 at ss, in a copy of the tree with the encoder netlist remade) gave 199.2 and 179.7 ps at 85 C but 308.3 and 382.1 ps at -40 C, where the slowest rise at ss fell to 0.70 V/ns, below the slew limit. It was not taken, and the miss stands in signoff/pending (cube_jitter_1v8_low_vddio) with the present table's figures as its best. Two earlier trial runs were wasted: they changed rtl/leg_table.svh and build/encoder but not spice/slew_encoder.sp, the committed view that the benches simulate, so they ran the committed table and gave its figures. One of their tables also stopped rtl/synth_encoder.tcl: `opt -full` after the flip-flop mapping left a word-level $mux that abc does not map, and spice_netlist.py refused it as a cell not in the kit's SPICE. A `techmap` and `opt -fast` after that `opt -full` mends it (checked on that copy; the committed table then maps to the same cells and nets, with abc's net names renumbered); it is not taken, because the table did not change. `make leg-table` also stopped at its first corner, because the detector rows miss at most cube points and signoff sim then exits non-zero; it now prints that status and leaves the test to sizing/leg_table.py, which fails on any point whose run did not end.
+The trial confirmed it: one fewer P leg for both readings (P0 N1 V2 D0 at tt, P1 N2 V2 D0 at ss, in a copy of the tree with the encoder netlist remade) gave 199.2 and 179.7 ps at 85 C but 308.3 and 382.1 ps at -40 C, where the slowest rise at ss fell to 0.70 V/ns, below the slew limit. It was not taken, and the miss stands in signoff/pending (cube_jitter_1v8_low_vddio) with the present table's figures as its best. Two earlier trial runs were wasted: they changed rtl/leg_table.svh and build/encoder but not spice/slew_encoder.sp, the committed view that the benches simulate, so they ran the committed table and gave its figures. One of their tables also stopped rtl/synth_encoder.tcl: `opt -full` after the flip-flop mapping left a word-level $mux that abc does not map, and spice_netlist.py refused it as a cell not in the kit's SPICE. A `techmap` and `opt -fast` after that `opt -full` mends it (checked on that copy; the committed table then maps to the same cells and nets, with abc's net names renumbered); it is not taken, because the table did not change. `make leg-table` also stopped at its first corner, because the detector rows miss at most cube points and signoff sim then exits non-zero; it now prints that status, clears the detector folders of earlier runs, and leaves the test to sizing/leg_table.py, which fails on any point whose run did not end.
 
 CI now holds the model's jitter at these four points too. The model (`signoff sim` on the tree of a07fa6f) gives 236.0 and 230.3 ps at tt and ss, 85 C (transistors 261.6 and 264.6), and 247.7 and 288.6 ps at tt and ss, -40 C (216.5 and 267.9). Its totals come from rise against fall (109 and 120 ps at -40 C against 70 and 83 on transistors), not from the ripple: its rise moves by 0.2 to 0.3 ps per 100 mV of VDDIO at -40 C, where the transistor rises spread by more than 200 ps. So the model's ripple term misses the pull-up's sensitivity at low VDDIO and cold, and its figures at these points are not a prediction of the transistors'. The row at ss, -40 C misses in CI and stands in signoff/pending.
 
